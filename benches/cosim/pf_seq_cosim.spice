@@ -1,0 +1,25 @@
+* pf_seq sequencer RTL in ngspice through d_cosim
+
+* Written by benches/cosim/build.sh
+.include ../../build/rtl/pf_seq_vvp.spice
+
+.subckt pf_seq_a vdd vss clk pd sample emit ready
+
+* Inputs
+.model pf_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+ain [%vd(clk vss) %vd(pd vss)] [clk_d pd_d] pf_seq_in
+
+* RTL
+* The digital nodes follow the port order of the Verilog module, inputs first
+* and then outputs.
+aseq [clk_d pd_d] [sample_d emit_d ready_d] pf_seq_vvp
+
+* Outputs
+.model pf_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1p t_rise=1n t_fall=1n
+aout [sample_d emit_d ready_d] [%vd(sample_drive vss) %vd(emit_drive vss) %vd(ready_drive vss)] pf_seq_out
+rsample sample_drive sample 1k
+remit emit_drive emit 1k
+rready ready_drive ready 1k
+
+.ends pf_seq_a

@@ -1,0 +1,26 @@
+* bench parts: photodiode model, loop probe, hold servo
+
+* photodiode: current from P to vss, 20 pF junction, 100 MOhm shunt
+.subckt photodiode p vss idc=20u
+Iph p vss DC {idc} AC 0
+Cj p vss 20p
+Rsh p vss 100meg
+.ends photodiode
+
+* Tian probe: series 0 V source from l to r and a 0 A source into r
+.subckt tian_probe l r
+Vi r l DC 0 AC 0
+Ii 0 r DC 0 AC 0
+.ends tian_probe
+
+* hold servo: 1 nS from OUT - VREF into Y, a loop corner near 50 Hz that
+* leaves 4 kHz alone; a weak current cannot hold Y where T1 would conduct
+.subckt hold_servo y out vref gservo=1e-9
+Gsrv 0 y out vref {gservo}
+.ends hold_servo
+
+* reference current: 10 uA behind 10 MOhm, not drawn from vdd
+.subckt iref_source iref vss ion=10u
+Iref vss iref DC {ion}
+Rref iref vss 10meg
+.ends iref_source

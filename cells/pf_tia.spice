@@ -1,0 +1,41 @@
+* pf_tia: U2 symmetric OTA with R_f and C_f
+.subckt pf_tia vdd vss ib vref inn sum out pd
+
+* power-down inverter
+XMPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* 5 uA bias diode, tail doubles it to 10 uA
+XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMBPD ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23 ps=30
+
+* lvt pair near weak inversion (gm/ID about 19), 1/(Gm R_f) about 4%
+XM1 d1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.7 as=20.3 pd=148 ps=160
+XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.7 as=20.3 pd=148 ps=160
+
+* NMOS diodes and x3 mirrors
+XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 out d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+
+* PMOS mirror to the output
+XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
+XMP4 out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
+
+* R_f: half xhigh_po, half high_po, so the body tempcos cancel to 0.81 to 1.24 of nominal
+XRF1 out rfm vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.5
+XRF2 rfm sum vss sky130_fd_pr__res_high_po w=0.69 l=100
+* C_f 2 pF, zero near 0.8 MHz for the 20 pF photodiode
+XCF sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* power-down clamp of OUT
+XMCL out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+Cwout out vss 30f
+Cwsum sum vss 20f
+Cwinn inn vss 10f
+Cwib ib vss 10f
+.ends pf_tia

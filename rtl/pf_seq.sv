@@ -1,0 +1,47 @@
+`timescale 1ns/1ps
+
+// Wake and autozero sequencer of the photodiode front end. PD resets every flop,
+// and we release it through a two-flop synchroniser, after which an 8-bit
+// counter runs freely and wraps every 256 cycles. All three outputs are
+// registered from the next counter value, so the forced window after wake and
+// the periodic windows come out of one decode.
+module pf_seq (
+    input  logic clk,
+    input  logic pd,
+    output logic sample,
+    output logic emit,
+    output logic ready
+);
+
+    localparam logic [7:0] SampleLast = 8'd1;
+    localparam logic [7:0] EmitFirst  = 8'd3;
+    localparam logic [7:0] EmitLast   = 8'd254;
+
+    logic       sync_first, running;
+    logic [7:0] count, count_next;
+
+    // Reset synchroniser
+    always_ff @(posedge clk or posedge pd)
+        if (pd) {running, sync_first} <= 2'b00;
+        else    {running, sync_first} <= {sync_first, 1'b1};
+
+    // Counter and output flops
+    // These flops also leave reset on PD itself. Their D inputs equal their
+    // reset values until running rises, so a release close to a clock edge
+    // cannot upset them and only the synchroniser sees the asynchronous edge.
+    assign count_next = running ? count + 8'd1 : 8'd0;
+
+    always_ff @(posedge clk or posedge pd)
+        if (pd) begin
+            count  <= 8'd0;
+            sample <= 1'b1;
+            emit   <= 1'b0;
+            ready  <= 1'b0;
+        end else begin
+            count  <= count_next;
+            sample <= count_next <= SampleLast;
+            emit   <= count_next >= EmitFirst && count_next <= EmitLast;
+            ready  <= ready || count_next == EmitFirst;
+        end
+
+endmodule

@@ -1,0 +1,386 @@
+"""Tests of the frontend bench measurement on records with known figures."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure" / "frontend.py"
+CASES = ROOT / "tests" / "cases" / "frontend"
+
+COLUMNS = ["time", "v(out)", "v(vref)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)"]
+REQUIRED = [name for name in COLUMNS if name != "v(sample)"]
+
+VDD = 1.8
+TONE_HZ = 4000.0
+CYCLE = 1 / 256e3
+RELEASE = (10.0e-6, 10.1e-6)
+WAKE = 27.5e-6
+HOLD_END = WAKE + 254 * CYCLE
+STOP = 1.06e-3
+PERIODS = 3
+P_LOW_AT, P_HIGH_AT = 301.3e-6, 702.9e-6
+
+
+# Synthetic records
+
+def time_grid(seed, breakpoints, spacing=(0.1e-6, 2.5e-6)):
+    rng = np.random.default_rng(seed)
+    gaps = rng.uniform(*spacing, size=int(STOP / spacing[0]))
+    grid = np.concatenate([[0.0], np.cumsum(gaps)])
+    grid = grid[grid < STOP]
+
+    # Every breakpoint is written twice, as ngspice can, with the value before
+    # the edge in the first row and the value after it in the second.
+    points = np.array(breakpoints + [STOP])
+    time = np.concatenate([grid, points, points])
+    after = np.concatenate([np.ones_like(grid), np.zeros_like(points), np.ones_like(points)])
+    order = np.lexsort((after, time))
+    return time[order], after[order].astype(bool)
+
+
+def steps(time, after, initial, edges):
+    values = np.full(time.shape, float(initial))
+    for edge, value in edges:
+        values[(time > edge) | ((time == edge) & after)] = value
+    return values
+
+
+def frontend_record(
+    seed=1,
+    offsets_mv=(3.0, 3.0, 3.0),
+    tone_mv=20.0,
+    supply_ua=170.0,
+    ready_edges=((WAKE, VDD),),
+    emit_edges=((WAKE, VDD), (HOLD_END, 0.0), (HOLD_END + 3 * CYCLE, VDD)),
+    pd_falls=True,
+    spacing=(0.1e-6, 2.5e-6),
+):
+    boundaries = [WAKE + k / TONE_HZ for k in range(len(offsets_mv) + 1)]
+    breakpoints = list(RELEASE) + boundaries + [HOLD_END, HOLD_END + 3 * CYCLE]
+    breakpoints += [edge for edge, _ in ready_edges] + [edge for edge, _ in emit_edges]
+    time, after = time_grid(seed, sorted(set(breakpoints)), spacing)
+
+    # Sequencer
+    pd_level = 0.0 if pd_falls else VDD
+    pd = np.interp(time, [0.0, RELEASE[0], RELEASE[1], STOP], [VDD, VDD, pd_level, pd_level])
+    sample = steps(time, after, VDD, [(WAKE - CYCLE, 0.0), (HOLD_END + CYCLE, VDD), (HOLD_END + 3 * CYCLE, 0.0)])
+    ready = steps(time, after, 0.0, ready_edges)
+    emit = steps(time, after, 0.0, emit_edges)
+
+    # Output, with other content around the measured periods to show leaks
+    vref = 0.9 + 5e-3 * np.sin(2 * math.pi * 700 * time)
+    edges = [(WAKE, offsets_mv[0] * 1e-3)]
+    edges += [(boundary, offset * 1e-3) for boundary, offset in zip(boundaries[1:], offsets_mv[1:])]
+    edges += [(boundaries[-1], 40e-3), (HOLD_END, -60e-3)]
+    offset = steps(time, after, 60e-3, edges)
+    measured = steps(time, after, 0.0, [(boundaries[0], 1.0), (boundaries[-1], 0.0)])
+    tone = tone_mv * 1e-3 * np.sin(2 * math.pi * TONE_HZ * (time - WAKE) + 0.7) * measured
+    out = vref + offset + tone
+
+    # Supply, negative while the source delivers current
+    active = supply_ua * 1e-6 + 10e-6 * np.sin(2 * math.pi * TONE_HZ * (time - WAKE))
+    current = steps(time, after, 40e-6, [(WAKE, 0.0), (HOLD_END, 300e-6)])
+    current += active * steps(time, after, 0.0, [(WAKE, 1.0), (HOLD_END, 0.0)])
+
+    p = 0.6 + 0.1 * np.sin(2 * math.pi * 1000 * time)
+    p[np.argmin(np.abs(time - P_LOW_AT))] = -0.12
+    p[np.argmin(np.abs(time - P_HIGH_AT))] = 1.85
+
+    values = [time, out, vref, ready, sample, emit, pd, p, -current]
+    return dict(zip(COLUMNS, values))
+
+
+def ramp_record(seed):
+    # Nothing is placed on the period boundaries, so every period end falls
+    # inside a step of 10 to 25 us.
+    time, after = time_grid(seed, [*RELEASE, WAKE, HOLD_END], spacing=(10e-6, 25e-6))
+    values = [
+        time,
+        0.9 + 1e-3 + 40.0 * (time - WAKE),
+        np.full(time.shape, 0.9),
+        steps(time, after, 0.0, [(WAKE, VDD)]),
+        steps(time, after, VDD, [(WAKE - CYCLE, 0.0)]),
+        steps(time, after, 0.0, [(WAKE, VDD), (HOLD_END, 0.0)]),
+        np.interp(time, [0.0, RELEASE[0], RELEASE[1], STOP], [VDD, VDD, 0.0, 0.0]),
+        np.full(time.shape, 0.6),
+        -(100e-6 + 0.05 * (time - WAKE)),
+    ]
+    return dict(zip(COLUMNS, values))
+
+
+def write_record(path, record, columns=COLUMNS):
+    # Same layout as ngspice 45 wrdata with wr_singlescale and wr_vecnames
+    lines = ["".join(f" {name:<15}" for name in columns)]
+    table = np.column_stack([record[name] for name in columns])
+    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Running the script
+
+def measure(path, *options):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(path), *options],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"unparsed output line {line!r}"
+        figures[match[1]] = float(match[2])
+    return result.returncode, figures, result.stderr
+
+
+def measure_ok(path, *options):
+    code, figures, errors = measure(path, *options)
+    assert code == 0, errors
+    return figures
+
+
+def assert_fails(path, reason, *options):
+    code, figures, errors = measure(path, *options)
+    assert code == 2
+    assert figures == {}
+    assert re.search(reason, errors), errors
+
+
+@pytest.fixture
+def record():
+    return frontend_record()
+
+
+# Figures
+
+def test_grid_has_duplicates_and_uneven_steps(record):
+    step = np.diff(record["time"])
+    assert np.any(step == 0)
+    assert step[step > 0].max() > 10 * step[step > 0].min()
+
+
+def test_tone_and_offset(tmp_path, record):
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    assert figures["tone_mv"] == pytest.approx(20.0, rel=0.01)
+    assert figures["residual_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["residual_periods"] == PERIODS
+    assert figures["hold_us"] == pytest.approx(254 * CYCLE * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("offsets_mv", [(2, -7, 4), (4, -7, 2), (-7, 2, 4), (4, 2, -7), (7, -2, -4), (-4, -2, 7)])
+def test_worst_period_offset(tmp_path, offsets_mv):
+    path = write_record(tmp_path / "frontend.dat", frontend_record(offsets_mv=offsets_mv))
+    figures = measure_ok(path)
+    assert figures["residual_mv"] == pytest.approx(7.0, abs=0.1)
+    assert figures["tone_mv"] == pytest.approx(20.0, rel=0.01)
+
+
+def test_coarse_grid_ramp(tmp_path):
+    # A 40 mV/ms ramp from 1 mV has period means of 6, 16 and 26 mV and a
+    # 4 kHz component of 2 x slope / omega. The supply ramps 50 uA/ms from
+    # 100 uA.
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", ramp_record(seed=3)))
+    assert figures["residual_periods"] == PERIODS
+    assert figures["residual_mv"] == pytest.approx(26.0, abs=1e-3)
+    assert figures["tone_mv"] == pytest.approx(2 * 40.0 / (2 * math.pi * TONE_HZ) * 1e3, rel=1e-4)
+    assert figures["iactive_ua"] == pytest.approx(118.75, abs=1e-3)
+
+
+def test_offset_gives_no_tone_on_coarse_grid(tmp_path):
+    record = frontend_record(seed=5, offsets_mv=(25.0, 25.0, 25.0), tone_mv=0.0, spacing=(5e-6, 25e-6))
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    assert figures["residual_mv"] == pytest.approx(25.0, abs=1e-3)
+    assert figures["tone_mv"] < 1e-4
+
+
+def test_ready_time(tmp_path, record):
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    release = sum(RELEASE) / 2
+    assert figures["ready_us"] == pytest.approx((WAKE - release) * 1e6, abs=1e-3)
+
+
+def test_supply_current_sign(tmp_path, record):
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    assert figures["iactive_ua"] == pytest.approx(170.0, rel=1e-3)
+
+    record["i(vvdd)"] = -record["i(vvdd)"]
+    figures = measure_ok(write_record(tmp_path / "flipped.dat", record))
+    assert figures["iactive_ua"] == pytest.approx(-170.0, rel=1e-3)
+
+
+def test_photodiode_node_range(tmp_path, record):
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    assert figures["p_min_v"] == pytest.approx(-0.12, abs=1e-6)
+    assert figures["p_max_v"] == pytest.approx(1.85, abs=1e-6)
+
+
+def test_vdd_and_tone_options(tmp_path):
+    record = frontend_record(seed=7)
+    for name in ("v(ready)", "v(sample)", "v(emit)", "v(pd)"):
+        record[name] = record[name] * 1.62 / VDD
+    path = write_record(tmp_path / "frontend.dat", record)
+    release = sum(RELEASE) / 2
+    figures = measure_ok(path, "--vdd", "1.62")
+    assert figures["ready_us"] == pytest.approx((WAKE - release) * 1e6, abs=1e-3)
+    assert figures["residual_periods"] == PERIODS
+
+    # At the default supply the PD ramp is crossed earlier, 0.9 V of 1.62 V.
+    figures = measure_ok(path)
+    release = RELEASE[0] + (RELEASE[1] - RELEASE[0]) * (1.62 - 0.9) / 1.62
+    assert figures["ready_us"] == pytest.approx((WAKE - release) * 1e6, abs=1e-3)
+
+    figures = measure_ok(path, "--vdd", "1.62", "--tone-hz", "2000")
+    assert figures["residual_periods"] == 1
+
+
+def test_real_ngspice_record(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    run = subprocess.run(
+        [ngspice, "-b", str(CASES / "wrdata_record.cir")],
+        capture_output=True, text=True, cwd=tmp_path,
+    )
+    assert run.returncode == 0, run.stdout + run.stderr
+    path = tmp_path / "frontend.dat"
+    assert path.read_text().splitlines()[0].split() == COLUMNS
+
+    figures = measure_ok(path)
+    assert figures["ready_us"] == pytest.approx(17.455, abs=1e-3)
+    assert figures["hold_us"] == pytest.approx(992.1875, abs=1e-3)
+    assert figures["residual_periods"] == PERIODS
+    assert figures["residual_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["tone_mv"] == pytest.approx(20.0, rel=0.01)
+    assert figures["iactive_ua"] == pytest.approx(180.0, rel=1e-3)
+    assert figures["p_min_v"] == pytest.approx(-0.1, abs=1e-6)
+    assert figures["p_max_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+# Missing edges
+
+def test_ready_before_release_fails(tmp_path):
+    record = frontend_record(ready_edges=((5.0e-6, VDD),))
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "READY is high .* before PD release")
+
+
+def test_ready_glitch_before_release_fails(tmp_path):
+    record = frontend_record(ready_edges=((4.0e-6, VDD), (6.0e-6, 0.0), (WAKE, VDD)))
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "READY is high .* before PD release")
+
+
+def test_ready_never_rises_fails(tmp_path):
+    record = frontend_record(ready_edges=())
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "READY never rises")
+
+
+def test_pd_never_falls_fails(tmp_path):
+    record = frontend_record(pd_falls=False)
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "PD never falls")
+
+
+def test_emit_never_falls_fails(tmp_path):
+    record = frontend_record(emit_edges=((WAKE, VDD),))
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "EMIT never falls")
+
+
+def test_hold_shorter_than_period_fails(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", record)
+    assert_fails(path, "shorter than one tone period", "--tone-hz", "1000")
+
+
+# Broken records
+
+@pytest.mark.parametrize("column", REQUIRED)
+def test_missing_column_fails(tmp_path, record, column):
+    columns = [name for name in COLUMNS if name != column]
+    path = write_record(tmp_path / "frontend.dat", record, columns)
+    assert_fails(path, re.escape(column) if column != "time" else "header")
+
+
+def test_sample_column_is_not_needed(tmp_path, record):
+    columns = [name for name in COLUMNS if name != "v(sample)"]
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record, columns))
+    assert figures["residual_mv"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_repeated_time_columns_fail(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", record)
+    lines = path.read_text().splitlines()
+    lines[0] = " time v(out) time v(vref) time v(ready)"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(path, "wr_singlescale")
+
+
+@pytest.mark.parametrize("field, reason", [
+    ("1.2.3e-04", "cannot parse '1.2.3e-04'"),
+    ("abc", "cannot parse 'abc'"),
+    ("1_0", "cannot parse '1_0'"),
+    ("0x10", "cannot parse '0x10'"),
+    ("1.0e", "cannot parse '1.0e'"),
+    ("nan", "nan in column v\\(emit\\)"),
+    ("-nan", "-nan in column v\\(emit\\)"),
+    ("inf", "inf in column v\\(emit\\)"),
+    ("1e999", "inf in column v\\(emit\\)"),
+])
+def test_garbled_field_fails(tmp_path, record, field, reason):
+    path = write_record(tmp_path / "frontend.dat", record)
+    lines = path.read_text().splitlines()
+    fields = lines[400].split()
+    fields[COLUMNS.index("v(emit)")] = field
+    lines[400] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(path, "line 401: " + reason)
+
+
+@pytest.mark.parametrize("change, reason", [
+    pytest.param(lambda line: line.rsplit(None, 1)[0], "short row, 8 of 9", id="short"),
+    pytest.param(lambda line: line + " 1.0", "10 fields", id="long"),
+    pytest.param(lambda line: "", "short row, 0 of 9", id="blank"),
+    pytest.param(lambda line: line.replace("e-", "e -", 1), "10 fields", id="split-exponent"),
+])
+def test_garbled_line_fails(tmp_path, record, change, reason):
+    path = write_record(tmp_path / "frontend.dat", record)
+    lines = path.read_text().splitlines()
+    lines[400] = change(lines[400])
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(path, "line 401: " + reason)
+
+
+def test_time_stepping_back_fails(tmp_path, record):
+    record["time"] = record["time"].copy()
+    record["time"][500] = record["time"][498]
+    assert np.diff(record["time"]).min() < 0
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "time steps back")
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "frontend.dat"
+    path.write_text("")
+    assert_fails(path, "is empty")
+
+
+def test_blank_file_fails(tmp_path):
+    path = tmp_path / "frontend.dat"
+    path.write_text("\n  \n")
+    assert_fails(path, "is empty")
+
+
+def test_header_only_fails(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", record)
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    assert_fails(path, "0 data rows")
+
+
+def test_no_header_fails(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", record)
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    assert_fails(path, "wr_vecnames")
+
+
+def test_missing_file_fails(tmp_path):
+    assert_fails(tmp_path / "absent.dat", "cannot read")
