@@ -1,6 +1,6 @@
 * pf_seq sequencer RTL in ngspice through d_cosim
 
-* Written by benches/cosim/build.sh
+* Model card with the vvp path, written by benches/cosim/build.sh
 .include ../../build/rtl/pf_seq_vvp.spice
 
 .subckt pf_seq_a vdd vss clk pd sample emit ready

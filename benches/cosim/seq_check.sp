@@ -31,6 +31,8 @@ cready ready 0 50f
 .meas tran sample_period_us param='(t_window_end - t_forced_end)*1e6'
 .meas tran sample_high_us param='(t_window_end - t_window_start)*1e6'
 
+* No run command here. Batch mode runs the .tran by itself, and a second run
+* would find Icarus already stopped.
 .control
 set num_threads=1
 .endc
