@@ -20,7 +20,8 @@ Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0
 Cload out 0 2p
-Xservo y out vref hold_servo
+.param servo_gm=1e-9
+Xservo y out vref hold_servo gservo={servo_gm}
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
 .nodeset v(xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
@@ -48,13 +49,98 @@ foreach light 0 20e-6
     set fails = 1
   end
 
+  * headroom of tails, mirrors and OTA outputs at the 20 uA point
+  if $light > 1e-5
+    set headroom = 10000
+    let margin = 1000*(abs(@m.xtia.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtia.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xtia.xmt
+    end
+    let margin = 1000*(abs(@m.xtia.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtia.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xtia.xmn3
+    end
+    let margin = 1000*(abs(@m.xtia.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtia.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xtia.xmn4
+    end
+    let margin = 1000*(abs(@m.xtia.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtia.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xtia.xmp4
+    end
+    let margin = 1000*(abs(@m.xmem.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmt1.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmt1
+    end
+    let margin = 1000*(abs(@m.xmem.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmem.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmn3
+    end
+    let margin = 1000*(abs(@m.xmem.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmem.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmn4
+    end
+    let margin = 1000*(abs(@m.xmem.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmp4
+    end
+    let margin = 1000*(abs(@m.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmt3a
+    end
+    let margin = 1000*(abs(@m.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmt3b
+    end
+    let margin = 1000*(abs(@m.xmem.xmfs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmem.xmfs.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmfs
+    end
+    let margin = 1000*(abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xbias.xmtia
+    end
+    let margin = 1000*(abs(@m.xbias.xmint.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmint.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xbias.xmint
+    end
+    let margin = 1000*(abs(@m.xbias.xmgm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmgm.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xbias.xmgm
+    end
+    let margin = 1000*(abs(@m.xbias.xmvn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmvn.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xbias.xmvn
+    end
+    let margin = 1000*(abs(@m.xbias.xmvo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmvo.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xbias.xmvo
+    end
+    echo "least headroom: $headroom_device"
+  end
+
   * transimpedance at 4 kHz
   alter ilight acmag = 1
   alter vinj acmag = 0
   ac lin 1 4k 4k
   let zt = abs(v(out))/1000
-  let light_now = $light
-  if light_now > 1e-5
+  if $light > 1e-5
     set zt_kohm = "$&zt"
   end
 
@@ -96,7 +182,8 @@ end
 if $fails = 0
   let zt_kohm = $zt_kohm
   let pm_deg = $pm_worst
-  print zt_kohm pm_deg
+  let headroom_mv = $headroom
+  print zt_kohm pm_deg headroom_mv
 else
   echo "operating point check failed, no figures"
 end
