@@ -27,6 +27,9 @@ Cload out 0 2p
 * power-down start: res_xhigh_po has a false solution far above the rails
 .nodeset v(xtia.rfm)=0 v(out)=0 v(sum)=0
 
+* gear integration: trapezoidal ringing puts 20 nA of false ripple on i(vis), the size of the band
+.option method=gear
+
 .control
 set num_threads=1
 tran 5n 78u 0 20n

@@ -29,6 +29,9 @@ Cload out 0 2p
 * power-down start: res_xhigh_po has a false solution far above the rails
 .nodeset v(xtia.rfm)=0 v(out)=0 v(sum)=0
 
+* gear integration: trapezoidal ringing puts 20 nA of false ripple on i(vis), the size of the band
+.option method=gear
+
 .control
 set num_threads=1
 tran 5n 100u 0 20n
@@ -39,6 +42,7 @@ meas tran p_max_v max v(p) from=10u to=100u
 * each window: final value just before T1 opens, band 1/1000 of the 20 uA step
 set worst = 0
 set down = 0
+set hold_step = 0
 foreach start 30e-6 90e-6 60e-6
   let t_open = $start
   let t_end = $start + 7.79e-6
@@ -52,6 +56,9 @@ foreach start 30e-6 90e-6 60e-6
       set down = "$&settle_window_us"
     end
   end
+  if t_open > 85e-6
+    set hold_step = "$&settle_window_us"
+  end
   if settle_window_us > $worst
     if $down = 0
       set worst = "$&settle_window_us"
@@ -62,6 +69,7 @@ end
 * row 4 judges the rising steps; the falling one is printed, Gm of U3 runs out near zero current
 let settle_us = $worst
 let settle_down_us = $down
-print settle_us settle_down_us
+let settle_hold_step_us = $hold_step
+print settle_us settle_down_us settle_hold_step_us
 .endc
 .end

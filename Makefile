@@ -1,0 +1,39 @@
+# photofront: build, main bench, tests
+
+CONFIG := signoff/photofront.toml
+PYTHON ?= python3
+
+.PHONY: all rtl tables frontend unit test signoff pending crossings clean
+
+all: rtl
+
+# sequencer for d_cosim
+rtl: build/rtl/pf_seq.vvp
+
+build/rtl/pf_seq.vvp: rtl/pf_seq.sv benches/cosim/build.sh
+	benches/cosim/build.sh
+
+# gm/ID tables from the kit's models
+tables:
+	$(PYTHON) sizing/gmid.py
+
+# main job: whole circuit with the sequencer at the typical corner
+frontend: rtl
+	signoff sim $(CONFIG) frontend --corner tt
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# sign-off verdict decides; the pending list is printed either way
+test: unit
+	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+Design failures and their fixes
+===============================
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that is now in the netlists or benches.
+
+False operating point of R_f
+----------------------------
+
+The first operating point of the whole circuit put 228 V inside R_f and OUT at
+-0.95 V. The body of ``res_xhigh_po`` is a behavioural resistor whose voltage
+coefficient makes its resistance fall, and then turn negative, at large
+voltages, so Newton's method finds a second solution far above the rails.
+Every bench now gives ``.nodeset`` values for OUT, the summing node and the
+middle of R_f (0.5 V in hold benches, 0 V in benches that start in
+power-down), and the hold benches check OUT against VREF before they print.
+
+Memory loop sign
+----------------
+
+The plan has A falling as the held current rises. With Y on U1's inverting
+input and C_SH from Y to A, that sign closes a positive loop. U1 is an
+inverting integrator, so the held current must rise with A. U3's output is
+taken from the device whose gate is at VREF, and it sources
+Is = 22 uA + (A - VREF)/(R_D + 2/gm). A covers 0 to 22 uA between about
+0.16 and 0.54 V at ff and 0.23 and 0.63 V at ss, which is inside the range
+the plan gave, only rising rather than falling. The ``u3sweep`` bench holds
+this range at every corner.
+
+Held current could not reach zero
+---------------------------------
+
+In the dark the memory loop drove A onto vss, because the cut-off half of U3
+still passed 0.2 uA at tt with A at 20 mV. The servo of the hold benches then
+pulled Y below vss until T1 conducted, which is a real solution of the bench
+but not an operating point of the product. A 3 uA NMOS sink on iout, mirrored
+from U3's bias, moves the zero of the held current to A = 0.16 V at ff. The
+row ``transconductor_zero`` holds it above 0.15 V.
+
+Hold servo found a second solution
+----------------------------------
+
+The first servo was an ideal constraint through a large inductor, which at DC
+can supply any current into Y. The operating point then held OUT at VREF with
+Y at -0.6 V, T1 conducting and U3 at its maximum. The servo is now a 1 nS
+transconductance from OUT - VREF into Y. It cannot supply the microamperes
+that such a solution needs, and the leakage of Y moves OUT by under 1 mV. Its
+loop corner is near 50 Hz, far below 4 kHz.
+
+Tail headroom of the PMOS mirrors
+---------------------------------
+
+The first PMOS diodes (4/2 um at 5 uA) needed 1.28 V of VGS at tt, which left
+the tails in triode at ss. The diodes and tails are now L = 0.5 um and wide
+enough for weak to moderate inversion, and the ``headroom`` row keeps every
+tail, mirror and OTA output 50 mV above saturation.
+
+False ripple on the sensed current
+----------------------------------
+
+The ``settle`` bench first reported 7.8 us at ss for a window that had
+settled. Trapezoidal integration rang on the current of the sense source by
+20 nA with a 0.2 us period, the width of the 1/1000 band. The transient
+benches that judge a current (``settle``, ``inject``) use Gear integration.
+
+Missing noise of R_f
+--------------------
+
+``.noise`` reports no noise for the body of ``res_xhigh_po``, again because it
+is behavioural. The ``noise`` bench reads the value of that segment from a lone
+copy of it, and its script adds the thermal noise as its own share.
