@@ -1,5 +1,6 @@
 memloop: memory loop margin while sampling, broken between iout and P by Tian's method
 .include benches/lib/probes.spice
+.include benches/lib/frontend_open.spice
 
 * supplies and controls: sampling, T1 closed, T2 open
 Vvdd vdd 0 {vdd}
@@ -10,17 +11,13 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks with the probe between U3's output and P
-Xbias vdd 0 iref pd vref ib_tia ib_int ib_gm bgood pf_bias
-Xdrv vdd 0 sample pd s1 s1b s2 s2b pf_swdrv
-Xmem vdd 0 ib_int ib_gm vref s1 s1b p iout y pd bgood a a pf_mem
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a frontend_open
 Xprobe iout p tian_probe
-Xt2 vdd 0 p sum s2 s2b pf_tg
-Xtia vdd 0 ib_tia vref sum sum out pd pf_tia
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u
 Cload out 0 2p
 
-.nodeset v(xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 noise: input-referred noise at 4 kHz in hold, estimate from .noise, sampled kT/C noise excluded
 .include benches/lib/probes.spice
+.include benches/lib/frontend_open.spice
 
 * supplies and controls
 Vvdd vdd 0 {vdd}
@@ -10,12 +11,8 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks, with inn broken from sum and Is sensed
-Xbias vdd 0 iref pd vref ib_tia ib_int ib_gm bgood pf_bias
-Xdrv vdd 0 sample pd s1 s1b s2 s2b pf_swdrv
-Xmem vdd 0 ib_int ib_gm vref s1 s1b p iout y pd bgood a a pf_mem
+Xfe vdd 0 iref pd sample p iout inn sum out vref y a a frontend_open
 Vis iout p 0
-Xt2 vdd 0 p sum s2 s2b pf_tg
-Xtia vdd 0 ib_tia vref inn sum out pd pf_tia
 Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0
@@ -29,7 +26,7 @@ Vrh rh 0 0.1
 Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=100
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 settle: sampled current settling after 20 uA light steps, window at the start and steps inside the hold
 .include benches/lib/probes.spice
+.include benches/lib/frontend_open.spice
 
 * windows of 7.8 us at 30, 60 and 90 us; light steps at 30 (0 to 20 uA), 45 (20 to 0) and 75 us (0 to 20)
 .param tw=7.8u edge=5n
@@ -16,18 +17,14 @@ Iref 0 iref PWL(0 0 2u 0 3u 10u)
 Rref iref 0 10meg
 
 * circuit: the top's blocks with Is sensed
-Xbias vdd 0 iref pd vref ib_tia ib_int ib_gm bgood pf_bias
-Xdrv vdd 0 sample pd s1 s1b s2 s2b pf_swdrv
-Xmem vdd 0 ib_int ib_gm vref s1 s1b p iout y pd bgood a a pf_mem
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a frontend_open
 Vis iout p 0
-Xt2 vdd 0 p sum s2 s2b pf_tg
-Xtia vdd 0 ib_tia vref sum sum out pd pf_tia
 Xpd p 0 photodiode idc=0
 Ilight p 0 PWL(0 0 {30u+edge} 0 {30u+100n} 20u 45u 20u {45u+100n} 0 75u 0 {75u+100n} 20u)
 Cload out 0 2p
 
 * power-down start: res_xhigh_po has a false solution far above the rails
-.nodeset v(xtia.rfm)=0 v(out)=0 v(sum)=0
+.nodeset v(xfe.xtia.rfm)=0 v(out)=0 v(sum)=0
 
 * gear integration: trapezoidal ringing puts 20 nA of false ripple on i(vis), the size of the band
 .option method=gear

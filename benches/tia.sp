@@ -1,5 +1,6 @@
 tia: transimpedance at 4 kHz and TIA loop margin in hold and in sampling
 .include benches/lib/probes.spice
+.include benches/lib/frontend_open.spice
 
 * supplies and controls
 Vvdd vdd 0 {vdd}
@@ -10,12 +11,8 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks, with inn broken from sum and Is sensed
-Xbias vdd 0 iref pd vref ib_tia ib_int ib_gm bgood pf_bias
-Xdrv vdd 0 sample pd s1 s1b s2 s2b pf_swdrv
-Xmem vdd 0 ib_int ib_gm vref s1 s1b p iout y pd bgood a a pf_mem
+Xfe vdd 0 iref pd sample p iout inn sum out vref y a a frontend_open
 Vis iout p 0
-Xt2 vdd 0 p sum s2 s2b pf_tg
-Xtia vdd 0 ib_tia vref inn sum out pd pf_tia
 Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0
@@ -24,7 +21,7 @@ Cload out 0 2p
 Xservo y out vref hold_servo gservo={servo_gm}
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
 
 .control
 set num_threads=1
@@ -52,82 +49,82 @@ foreach light 0 20e-6
   * headroom of tails, mirrors and OTA outputs at the 20 uA point
   if $light > 1e-5
     set headroom = 10000
-    let margin = 1000*(abs(@m.xtia.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtia.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xtia.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xtia.xmt
     end
-    let margin = 1000*(abs(@m.xtia.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtia.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xtia.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xtia.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xtia.xmn3
     end
-    let margin = 1000*(abs(@m.xtia.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xtia.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xtia.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xtia.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xtia.xmn4
     end
-    let margin = 1000*(abs(@m.xtia.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtia.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xtia.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xtia.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xtia.xmp4
     end
-    let margin = 1000*(abs(@m.xmem.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmt1.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt1.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmt1
     end
-    let margin = 1000*(abs(@m.xmem.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmem.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmn3
     end
-    let margin = 1000*(abs(@m.xmem.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmem.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmn4
     end
-    let margin = 1000*(abs(@m.xmem.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmp4
     end
-    let margin = 1000*(abs(@m.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmt3a
     end
-    let margin = 1000*(abs(@m.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmt3b
     end
-    let margin = 1000*(abs(@m.xmem.xmfs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmem.xmfs.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xmem.xmfs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmfs.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xmem.xmfs
     end
-    let margin = 1000*(abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xbias.xmtia
     end
-    let margin = 1000*(abs(@m.xbias.xmint.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmint.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xbias.xmint.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmint.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xbias.xmint
     end
-    let margin = 1000*(abs(@m.xbias.xmgm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmgm.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xbias.xmgm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmgm.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xbias.xmgm
     end
-    let margin = 1000*(abs(@m.xbias.xmvn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmvn.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xbias.xmvn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmvn.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xbias.xmvn
     end
-    let margin = 1000*(abs(@m.xbias.xmvo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmvo.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xbias.xmvo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xbias.xmvo.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xbias.xmvo

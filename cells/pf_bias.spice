@@ -11,12 +11,12 @@ XMREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.74 as=2.32 pd=
 * iref held at vss in power-down, so a live reference cannot lift the mirrors
 XMREFPD iref pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 5 uA into each OTA's own PMOS diode
+* 5 uA into each OTA's own PMOS diode, same 4/8 as half the reference
 XMTIA ib_tia iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMINT ib_int iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGM ib_gm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VREF: 5 uA PMOS diode, doubled into 50 kOhm of high_po
+* VREF: 5 uA PMOS diode, doubled into 50 kOhm of high_po (0.43 to 0.58 V over corners)
 XMVN pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMVO vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23 ps=30
@@ -26,8 +26,9 @@ XRVREF vref vss vss sky130_fd_pr__res_high_po w=0.69 l=105
 XCVREF1 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCVREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* bias-good: 2.5 uA mirror against a 1 to 3 uA pull-up that does not follow IREF
-XMBGN det iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias-good: 3.75 uA mirror against a long PMOS pull-up that does not follow IREF,
+* so bgood rises only once the mirrors carry most of their current
+XMBGN det iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMBGP det vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB1P detb det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1N detb det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

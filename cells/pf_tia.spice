@@ -5,7 +5,7 @@
 XMPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* 5 uA bias diode, tail doubles it to 10 uA
+* 5 uA bias diode, tail doubles it to 10 uA, wide at L 0.5 for headroom at ss
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMBPD ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23 ps=30
@@ -14,13 +14,13 @@ XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23
 XM1 d1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.7 as=20.3 pd=148 ps=160
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.7 as=20.3 pd=148 ps=160
 
-* NMOS diodes and x3 mirrors
+* NMOS diodes 4/1 and x3 mirrors: 15 uA outputs drive 8 uA into R_f at full swing
 XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 out d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
-* PMOS mirror to the output
+* PMOS mirror to the output, 30/0.5 near weak inversion for swing to 1.4 V
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
@@ -30,7 +30,7 @@ XRF2 rfm sum vss sky130_fd_pr__res_high_po w=0.69 l=100
 * C_f 2 pF, zero near 0.8 MHz for the 20 pF photodiode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* power-down clamp of OUT
+* power-down clamp of OUT, minimum device
 XMCL out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates

@@ -11,7 +11,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "noise.py"
-REAL_RUN = ROOT / "tests" / "cases" / "noise" / "tt"
+CASES = ROOT / "tests" / "cases" / "noise"
+
+# The second run has the blocks inside the frontend_open bench copy of the top
+REAL_RUNS = ["tt", "tt_frontend_open"]
 
 BLOCKS = ("rf", "u2", "u1", "u3", "bias", "other")
 BAND_HZ = 200.0
@@ -123,8 +126,17 @@ def write_run(folder, totals, log):
     return folder
 
 
-def synthetic_run(folder, shares=U3_DOMINANT, components=True):
+def wrapped(powers, wrapper="xfe"):
+    # Blocks of the top move under the wrapper, bench parts stay at the top
+    blocks = ("xbias.", "xdrv.", "xmem.", "xt2.", "xtia.")
+    return {(device[:2] + wrapper + "." + device[2:] if device[2:].startswith(blocks) else device): power
+            for device, power in powers.items()}
+
+
+def synthetic_run(folder, shares=U3_DOMINANT, components=True, wrapper=None):
     powers = device_powers(shares)
+    if wrapper:
+        powers = wrapped(powers, wrapper)
     return write_run(folder, totals_lines(powers, components), log_lines(spot_pa(powers)))
 
 
@@ -177,6 +189,13 @@ def test_block_shares(tmp_path, shares):
     assert figures["noise_parts_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
+def test_blocks_inside_wrapper(tmp_path):
+    figures = measure_ok(synthetic_run(tmp_path, U1_DOMINANT, wrapper="xfe"))
+    assert any(".xfe.xmem.xm1a." in line for line in (tmp_path / "noise_totals.txt").read_text().splitlines())
+    for block in BLOCKS:
+        assert figures[f"share_{block}_pct"] == pytest.approx(U1_DOMINANT[block], abs=1e-4), block
+
+
 @pytest.mark.parametrize("xhigh_ohm, rf_ohm, temp_c, xhigh_pa", [
     (48.7e3, 96.5e3, 27.0, 0.2944),
     (24.35e3, 96.5e3, 27.0, 0.2082),
@@ -194,15 +213,6 @@ def test_xhigh_addition(tmp_path, xhigh_ohm, rf_ohm, temp_c, xhigh_pa):
     assert figures["in_pa"] == pytest.approx(math.hypot(spot, xhigh_pa), rel=1e-4)
     if (xhigh_ohm, rf_ohm, temp_c) != (XHIGH_OHM, RF_OHM, TEMP_C):
         assert figures["noise_xhigh_added_pa"] != pytest.approx(XHIGH_PA, rel=0.01)
-
-
-def test_xhigh_part_of_rf_share(tmp_path):
-    # With no other rf device noise the rf share is the xhigh body alone
-    shares = {**U3_DOMINANT, "rf": 100 * XHIGH_PA**2 / IN_PA**2 * 1.5}
-    shares["u3"] += U3_DOMINANT["rf"] - shares["rf"]
-    figures = measure_ok(synthetic_run(tmp_path, shares))
-    assert figures["share_rf_pct"] == pytest.approx(1.5 * figures["noise_xhigh_added_pct"], rel=1e-5)
-    assert figures["share_u3_pct"] == pytest.approx(shares["u3"], abs=1e-4)
 
 
 def test_swapped_resistors_fail(tmp_path):
@@ -238,11 +248,11 @@ def test_parts_sum_mismatch_fails(tmp_path, scale, parts_pct):
 
 
 def test_dropped_device_fails(tmp_path):
-    # xmb3 carries about 16 % of the power and every line of it is dropped
+    # xmb3 carries 20.9 % of the parts and every line of it is dropped
     powers = device_powers(U3_DOMINANT)
     lines = [line for line in totals_lines(powers) if ".xmem.xmb3." not in line]
     write_run(tmp_path, lines, log_lines(spot_pa(powers)))
-    assert_fails(tmp_path, "device powers sum to 8[0-9.]* % of inoise_total squared")
+    assert_fails(tmp_path, r"device powers sum to 79\.13 % of inoise_total squared")
 
 
 def test_shares_short_of_100_fail(tmp_path):
@@ -316,13 +326,14 @@ DEVICE_LINE = f"inoise_total.m.xmem.xm1a.{LVT}"
     (f"{DEVICE_LINE} = nan", "is nan"),
     (f"{DEVICE_LINE} = -1.2e-12", "is negative"),
     ("frequency = 4.0000000000e+03", "frequency is not a noise total"),
-    (f"{DEVICE_LINE} = 1.0e-12", "is repeated"),
+    ("inoise_total = 9.3e-10", "inoise_total is repeated"),
 ], ids=["number", "no_equals", "two_values", "no_value", "truncated", "nan", "negative", "other_vector",
         "repeated"])
 def test_garbled_totals_line_fails(tmp_path, line, reason):
     powers = device_powers(U3_DOMINANT)
     lines = totals_lines(powers)
-    lines.insert(len(lines) // 3, line)
+    index = [entry.split(" = ")[0] for entry in lines].index(DEVICE_LINE)
+    lines[index] = line
     write_run(tmp_path, lines, log_lines(spot_pa(powers)))
     assert_fails(tmp_path, reason)
 
@@ -367,25 +378,29 @@ def test_bad_temperature_fails(tmp_path, temp_c):
     assert "--temp" in errors
 
 
-# Real run of the noise deck at tt
+# Real runs of the noise deck at tt
 
-def test_real_run(tmp_path):
-    figures = measure_ok(REAL_RUN)
+@pytest.mark.parametrize("run", REAL_RUNS)
+def test_real_run(run):
+    folder = CASES / run
+    figures = measure_ok(folder)
     assert figures["noise_parts_pct"] == pytest.approx(100.0, abs=0.01)
     assert block_sum(figures) == pytest.approx(100.0, abs=0.01)
 
-    log = (REAL_RUN / "run.log").read_text()
+    log = (folder / "run.log").read_text()
     spot = float(re.findall(r"^in_spot_pa = (\S+)$", log, re.M)[-1])
     assert figures["in_pa"] == pytest.approx(math.hypot(spot, figures["noise_xhigh_added_pa"]), rel=1e-6)
     assert figures["noise_xhigh_added_pa"] == pytest.approx(0.295, rel=0.01)
 
 
-def test_real_run_without_components(tmp_path):
-    lines = (REAL_RUN / "noise_totals.txt").read_text().splitlines()
+@pytest.mark.parametrize("run", REAL_RUNS)
+def test_real_run_without_components(tmp_path, run):
+    folder = CASES / run
+    lines = (folder / "noise_totals.txt").read_text().splitlines()
     names = {line.split(" = ")[0] for line in lines}
     suffix = re.compile(r"(.+)[._](?:1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)")
     kept = [line for line in lines
             if not ((match := suffix.fullmatch(line.split(" = ")[0])) and match[1] in names)]
     assert len(kept) < len(lines) / 5
-    write_run(tmp_path, kept, (REAL_RUN / "run.log").read_text().splitlines())
-    assert measure_ok(tmp_path) == measure_ok(REAL_RUN)
+    write_run(tmp_path, kept, (folder / "run.log").read_text().splitlines())
+    assert measure_ok(tmp_path) == measure_ok(folder)

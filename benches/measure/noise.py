@@ -132,18 +132,22 @@ def device_totals(entries):
 
 def block_of(device):
     # Flattened names are the device letter, the instance path and the
-    # element, as in m.xmem.xm1a.msky130_fd_pr__pfet_01v8_lvt.
+    # element, as in m.xmem.xm1a.msky130_fd_pr__pfet_01v8_lvt. The deck may
+    # wrap the blocks in a bench copy of the top (m.xfe.xmem.xm1a...), so the
+    # block is the first of xtia, xmem and xbias on the path.
     parts = device.split(".")
     if len(parts) < 3 or len(parts[0]) != 1:
         return "other", None, None
-    top, instance = parts[1], parts[2]
-    if top == "xtia":
-        return ("rf" if instance in FEEDBACK else "u2"), top, instance
-    if top == "xmem":
-        return ("u1" if instance in U1 else "u3"), top, instance
-    if top == "xbias":
-        return "bias", top, instance
-    return "other", top, instance
+    path = parts[1:]
+    for index, top in enumerate(path[:-1]):
+        instance = path[index + 1]
+        if top == "xtia":
+            return ("rf" if instance in FEEDBACK else "u2"), top, instance
+        if top == "xmem":
+            return ("u1" if instance in U1 else "u3"), top, instance
+        if top == "xbias":
+            return "bias", top, instance
+    return "other", path[0], path[1]
 
 
 def block_powers(devices):
