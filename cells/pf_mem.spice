@@ -53,8 +53,8 @@ XM3A vss a sa vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=12 as=14 pd=100 p
 XM3B iout vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=12 as=14 pd=100 ps=110
 XRD sa sb vss sky130_fd_pr__res_high_po w=0.69 l=16
 
-* 3 uA floor sink, so Is reaches zero with A still 0.15 V above vss
-XMFP fd ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* 3.5 uA floor sink, so Is reaches zero with A still 0.15 V above vss
+XMFP fd ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
 XMFD fd fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFS iout fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

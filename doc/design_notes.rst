@@ -33,7 +33,7 @@ Held current could not reach zero
 In the dark the memory loop drove A onto vss, because the cut-off half of U3
 still passed 0.2 uA at tt with A at 20 mV. The servo of the hold benches then
 pulled Y below vss until T1 conducted, which is a real solution of the bench
-but not an operating point of the product. A 3 uA NMOS sink on iout, mirrored
+but not an operating point of the product. A 3.5 uA NMOS sink on iout, mirrored
 from U3's bias, moves the zero of the held current to A = 0.16 V at ff. The
 row ``transconductor_zero`` holds it above 0.15 V.
 

@@ -28,7 +28,7 @@ autozero technique", sections 2 and 3), redone for 1.8 V SKY130.
 ```
 
 The held current rises with A (Is = 22 uA + (A - VREF)/(R_D + 2/gm), less a
-3 uA floor sink), because U1 is an inverting integrator at Y. The design
+3.5 uA floor sink), because U1 is an inverting integrator at Y. The design
 notes in `doc/design_notes.rst` explain this and the other choices that
 differ from a first reading of the plan.
 
