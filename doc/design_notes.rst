@@ -69,3 +69,25 @@ Missing noise of R_f
 ``.noise`` reports no noise for the body of ``res_xhigh_po``, again because it
 is behavioural. The ``noise`` bench reads the value of that segment from a lone
 copy of it, and its script adds the thermal noise as its own share.
+
+Noise above the stretch row
+---------------------------
+
+The first ``noise`` run gave 65.8 pA/rtHz at tt against the stretch row's
+5 pA/rtHz. The reference mirrors of pf_bias (4/2 um) put 68% of it into U3's
+tails, because the tail noise reaches the held current in full. Two attempts
+are recorded here.
+
+1. The reference diode and its NMOS mirrors were made 8 um long, which keeps
+   them in strong inversion with lower gm and more area. The figure fell to
+   40.6 pA/rtHz at tt, and every binding row still held. This is in the
+   netlist.
+2. U3's PMOS bias diode was made 40/2 um to cut its flicker noise. Its ratio
+   to the 0.5 um tails moved so far that U3 reached 55 uA and its zero moved
+   to A = 0.03 V at ss, and the noise rose to 49 pA/rtHz. It was taken back.
+
+The rest is split between U1 (41%, mostly its NMOS mirrors, whose noise
+reaches the held current through U3's Gm) and U3 with its bias diode (40%).
+Larger mirrors in U1 lower its poles under the 10 MHz crossover of the hold
+loop, so a further step needs a slower hold loop or a filtered U3 bias with a
+fast start for the wake.

@@ -48,7 +48,8 @@ Sizes come from the gm/ID tables in `sizing/` (see `sizing/README.md`).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/photofront.toml` on the
+Every figure below comes from one run of `signoff run
+signoff/photofront.toml` (its `spec/values.csv`, 2026-12-23) on the
 schematic netlists, with junction areas and estimated wire loads, at the
 locked corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and
 ff (1.98 V, 85 C, res and cap low). No block is drawn yet, so no figure comes
@@ -56,22 +57,27 @@ from an extracted layout, and the real-number model is not built yet.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tone amplitude at 4 kHz (mV) | 14 to 26 | 18.2 | 20.5 | 15.7 |
-| DC residual over the first hold (mV) | at most 25 | 1.5 | 1.7 | 4.4 |
-| transimpedance at 4 kHz (kOhm) | 70 to 130 | 91.0 | 102.3 | 78.6 |
-| TIA phase margin (deg) | at least 55 | 83.4 | 83.9 | 83.2 |
-| memory loop phase margin, sampling (deg) | at least 50 | 90.4 | 92.5 | 86.6 |
-| memory hold loop phase margin (deg) | at least 50 | 76.2 | 77.1 | 75.5 |
-| settling to 1/1000 (us) | at most 4, ss | | 3.5 | |
+| tone amplitude at 4 kHz (mV) | 14 to 26 | 18.2 | 20.4 | 15.7 |
+| DC residual over the first hold (mV) | at most 25 | 1.5 | 1.7 | 4.6 |
+| transimpedance at 4 kHz (kOhm) | 70 to 130 | 90.9 | 102.3 | 78.4 |
+| TIA phase margin (deg) | at least 55 | 83.4 | 83.9 | 82.9 |
+| memory loop phase margin, sampling (deg) | at least 50 | 90.8 | 93.7 | 85.9 |
+| memory hold loop phase margin (deg) | at least 50 | 76.2 | 76.9 | 75.7 |
+| settling to 1/1000 (us) | at most 4, ss | | 3.51 | |
 | wake to READY (us) | at most 25 | 19.5 | 19.5 | 19.5 |
-| active current (uA) | at most 250, tt | 154 | | |
+| active current (uA) | at most 250, tt | 153.5 | | |
 | power-down current (uA) | at most 1 | 0.003 | 0.0001 | 0.51 |
 | mismatch yield, 20 samples | at least 0.95, ss | | 1.0 | |
-| input noise at 4 kHz (pA/rtHz), stretch | at most 5 | see below | | |
+| input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 40.5 | 40.4 | 41.1 |
+
+The project's own rows hold the plan's levels on the same runs: least
+headroom of tails and mirrors 120 mV (ff), A at zero held current 0.159 V
+(ff), settling after a light step inside the hold 3.51 us (ss), and the
+photodiode node between -0.066 V and 0.544 V through wake and hold.
 
 The noise stretch row is not met. The `noise` bench prints the figure and each
-block's share, and the bias mirrors and U1's NMOS mirrors dominate it. Rows
-not built yet (the model's agreement, the sequencer's bench and flow) and the
+block's share: U1 gives 41% (mostly its NMOS mirrors), U3 with its bias
+diode 40% and the reference mirrors 18%. Rows not built yet (the model's agreement, the sequencer's bench and flow) and the
 parts still to come are listed in `signoff/pending`, which CI prints.
 
 ## Commands
