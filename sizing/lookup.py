@@ -8,17 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid import COLUMNS  # noqa: E402
+
 TABLES = Path(__file__).resolve().parent / "tables"
-COLUMNS = (
-    "length_um",
-    "vgs_v",
-    "id_a",
-    "gm_over_id",
-    "id_over_w_a_per_um",
-    "ft_hz",
-    "gm_over_gds",
-    "vdsat_v",
-)
 
 
 @dataclass

@@ -4,11 +4,12 @@ import math
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from script_runner import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "frontend.py"
@@ -127,16 +128,7 @@ def write_record(path, record, columns=COLUMNS):
 # Running the script
 
 def measure(path, *options):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(path), *options],
-        capture_output=True, text=True, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"unparsed output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, path, *options)
 
 
 def measure_ok(path, *options):

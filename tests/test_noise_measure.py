@@ -3,11 +3,11 @@
 import math
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from script_runner import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "noise.py"
@@ -144,16 +144,7 @@ def synthetic_run(folder, shares=U3_DOMINANT, components=True, wrapper=None):
 
 def measure(folder, temp_c=TEMP_C):
     options = [] if temp_c is None else ["--temp", str(temp_c)]
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(folder), *options],
-        capture_output=True, text=True, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"unparsed output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, folder, *options)
 
 
 def measure_ok(folder, temp_c=TEMP_C):
