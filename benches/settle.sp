@@ -37,10 +37,8 @@ meas tran p_min_v min v(p) from=10u to=100u
 meas tran p_max_v max v(p) from=10u to=100u
 
 * each window: final value just before T1 opens, band 1/1000 of the 20 uA step
-set worst = 0
-set down = 0
-set hold_step = 0
-foreach start 30e-6 90e-6 60e-6
+set index = 0
+foreach start 30e-6 60e-6 90e-6
   let t_open = $start
   let t_end = $start + 7.79e-6
   meas tran is_final find is at=$&t_end
@@ -48,25 +46,20 @@ foreach start 30e-6 90e-6 60e-6
   meas tran t_last when err=0 cross=last from=$&t_open to=$&t_end
   let settle_window_us = (t_last - t_open)*1e6
   print settle_window_us
-  if t_open > 55e-6
-    if t_open < 65e-6
-      set down = "$&settle_window_us"
-    end
-  end
-  if t_open > 85e-6
-    set hold_step = "$&settle_window_us"
-  end
-  if settle_window_us > $worst
-    if $down = 0
-      set worst = "$&settle_window_us"
-    end
-  end
+  let index = $index + 1
+  set index = "$&index"
+  set settle_$index = "$&settle_window_us"
 end
 
-* row 4 judges the rising steps; the falling one is printed, Gm of U3 runs out near zero current
-let settle_us = $worst
-let settle_down_us = $down
-let settle_hold_step_us = $hold_step
+* windows 1 and 3 are the rising steps that row 4 judges; window 2 falls to
+* zero, where U3's Gm runs out, and is only printed
+let settle_window_step_us = $settle_1
+let settle_hold_step_us = $settle_3
+let settle_down_us = $settle_2
+let settle_us = settle_window_step_us
+if settle_hold_step_us > settle_us
+  let settle_us = settle_hold_step_us
+end
 print settle_us settle_down_us settle_hold_step_us
 .endc
 .end

@@ -161,6 +161,12 @@ end
 alter ilight dc = 20u
 alter vsample dc = $vdd_dc
 op
+let is_err_ua = 1e6*(i(vis) - 20e-6)
+print is_err_ua
+if abs(is_err_ua) > 0.2
+  echo "operating point: sampled current more than 1% of 20 uA off its target"
+  set fails = 1
+end
 alter ilight acmag = 0
 alter vinj acmag = 1
 ac dec 20 10 1g
