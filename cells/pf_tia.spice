@@ -30,6 +30,12 @@ XRF2 rfm sum vss sky130_fd_pr__res_high_po w=0.69 l=100
 * C_f 2 pF, zero near 0.8 MHz for the 20 pF photodiode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* overload clamps across R_f: once OUT is at a rail the excess light current
+* flows through them, so the summing node and P stay near VREF. Each sees only
+* the 25 mV across R_f in normal use, so it leaks picoamperes
+XMCLH sum sum out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.53 pd=46 ps=52
+XMCLL sum sum out vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
+
 * power-down clamp of OUT, minimum device
 XMCL out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
