@@ -1,6 +1,7 @@
 # photofront: build, main bench, tests
 
 CONFIG := signoff/photofront.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all rtl tables frontend unit test signoff pending crossings clean
@@ -27,13 +28,19 @@ unit: rtl
 signoff: rtl
 	signoff run $(CONFIG)
 
+# crossings of the ranges and the 100-seed mismatch run, outside CI
+crossings: rtl
+	benches/crossings/run.sh
+
 pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-# sign-off verdict decides; the pending list is printed either way
+# every configuration is signed off whole; the verdicts decide and the
+# pending list is printed either way
 test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
