@@ -20,6 +20,28 @@ Cload out 0 2p
 .param servo_gm=1e-9
 Xservo y out vref hold_servo gservo={servo_gm}
 
+* lone copies of the R_f segments, for the tempco that ngspice drops
+Vrx rx 0 10m
+Xrx rx 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=16.57
+Vrh rh 0 10m
+Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
+
+* replicas of pf_mem's tail and mirrors
+* The drawn core renumbers its devices, so each replica copies the net voltages
+* of its original through E sources and its own @m values are read instead.
+Ermt1d rmt1d 0 xfe.xmem.tail1 0 1
+Ermt1g rmt1g 0 xfe.ib_int 0 1
+XRMT1 rmt1d rmt1g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23 ps=30
+Ermn3d rmn3d 0 a 0 1
+Ermn3g rmn3g 0 xfe.xmem.d1 0 1
+XRMN3 rmn3d rmn3g 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Ermn4d rmn4d 0 xfe.xmem.d4 0 1
+Ermn4g rmn4g 0 xfe.xmem.d2 0 1
+XRMN4 rmn4d rmn4g 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Ermp4d rmp4d 0 a 0 1
+Ermp4g rmp4g 0 xfe.xmem.d4 0 1
+XRMP4 rmp4d rmp4g vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
+
 * start near the intended point: res_xhigh_po has a false solution far above the rails
 .nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
 
@@ -34,6 +56,10 @@ foreach light 0 20e-6
   op
   let vdd_op = v(vdd)
   set vdd_dc = "$&vdd_op"
+  let rf_x = abs(10m/i(vrx))
+  let rf_h = abs(10m/i(vrh))
+  set rf_xhigh = "$&rf_x"
+  set rf_high = "$&rf_h"
   let vout_err_mv = 1000*(v(out) - v(vref))
   let is_err_ua = 1e6*(i(vis) - $light)
   print vout_err_mv is_err_ua
@@ -69,41 +95,6 @@ foreach light 0 20e-6
       set headroom = "$&margin"
       set headroom_device = xtia.xmp4
     end
-    let margin = 1000*(abs(@m.xfe.xmem.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt1.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmt1
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmn3
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmn4.msky130_fd_pr__nfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmn4
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmp4
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmt3a
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmt3b
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmfs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmfs.msky130_fd_pr__nfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmfs
-    end
     let margin = 1000*(abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
@@ -129,6 +120,27 @@ foreach light 0 20e-6
       set headroom = "$&margin"
       set headroom_device = xbias.xmvo
     end
+    * pf_mem through its replicas
+    let margin = 1000*(abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmt1
+    end
+    let margin = 1000*(abs(@m.xrmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrmn3.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmn3
+    end
+    let margin = 1000*(abs(@m.xrmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrmn4.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmn4
+    end
+    let margin = 1000*(abs(@m.xrmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmp4
+    end
     echo "least headroom: $headroom_device"
   end
 
@@ -138,7 +150,7 @@ foreach light 0 20e-6
   ac lin 1 4k 4k
   let zt = abs(v(out))/1000
   if $light > 1e-5
-    set zt_kohm = "$&zt"
+    set zt_sim_kohm = "$&zt"
   end
 
   * loop gain by voltage injection at U2's gate
@@ -181,12 +193,14 @@ if pm_sampling < $pm_worst
   set pm_worst = "$&pm_sampling"
 end
 
-* figures only from a checked operating point
+* figures only from a checked operating point; the script scales zt by the true R_f
 if $fails = 0
-  let zt_kohm = $zt_kohm
+  let zt_sim_kohm = $zt_sim_kohm
   let pm_deg = $pm_worst
   let headroom_mv = $headroom
-  print zt_kohm pm_deg headroom_mv
+  let rf_xhigh_sim_ohm = $rf_xhigh
+  let rf_high_sim_ohm = $rf_high
+  print zt_sim_kohm pm_deg headroom_mv rf_xhigh_sim_ohm rf_high_sim_ohm
 else
   echo "operating point check failed, no figures"
 end

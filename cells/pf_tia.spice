@@ -24,9 +24,12 @@ XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
-* R_f: half xhigh_po, half high_po, so the body tempcos cancel to 0.81 to 1.24 of nominal
-XRF1 out rfm vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.5
-XRF2 rfm sum vss sky130_fd_pr__res_high_po w=0.69 l=100
+* R_f 104 kOhm at tt puts zt near 98 kOhm after the 6% loop-gain loss, which
+* leaves 7% to the 130 kOhm limit at ss, where R_f spreads furthest
+* 52 kOhm of xhigh_po at tt, body tc1 near -2.5e-3/K
+XRF1 out rfm vss sky130_fd_pr__res_xhigh_po w=0.69 l=16.57
+* 52 kOhm of high_po at tt, body tc1 +0.51e-3/K against XRF1's, so R_f spans 0.82 to 1.23 of nominal
+XRF2 rfm sum vss sky130_fd_pr__res_high_po w=0.69 l=109.3
 * C_f 2 pF, zero near 0.8 MHz for the 20 pF photodiode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -1,393 +1,39 @@
 """Feedback resistor R_f over the locked corners, from the kit's resistor models."""
 
-import ast
-import math
-import os
-import re
 import shutil
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+
+from feedback import (FEEDBACK_INSTANCES, Kit, ModelError, corner_from_environment,  # noqa: E402
+                      feedback_parts, pdk_models, read_log, true_feedback)
+
 LIMITS = ROOT / "signoff" / "photofront.limits.toml"
+TIA_NETLIST = ROOT / "cells" / "pf_tia.spice"
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 HIGH = "sky130_fd_pr__res_high_po"
-WIDTH_UM = 0.69
-FEEDBACK = ((XHIGH, WIDTH_UM, 15.5), (HIGH, WIDTH_UM, 100.0))
+FEEDBACK = feedback_parts(TIA_NETLIST)
+WIDTH_UM = FEEDBACK[0][1]
 MARGIN = 0.05
 FILES = ("parameters_fet_tt", "parameters_res_nom", "models_global", "models_resistors")
 
-# Switches of the sign-off header, not kit coefficients
-DECK_PARAMETERS = {
-    "mc_mm_switch": 0.0,
-    "mc_pr_switch": 0.0,
-    "corner_factor": 1.0,
-    "process_mc_factor": 1.0,
-    "mismatch_factor": 1.0,
-}
+# The loop gain of U2 takes 5 to 7% off R_f at 4 kHz, and the band is checked
+# at whichever end is worse.
+LOOP_LOSS = (0.05, 0.07)
+CENTRE_KOHM = (95.0, 105.0)
 
-# ngspice uses this TNOM for a model card that gives none
-DEFAULT_TNOM_C = 27.0
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-            "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class ModelError(ValueError):
-    pass
-
-
-def pdk_models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
-
-
-# Reading SPICE statements
-
-def statements(path):
-    """Yield (line number, text) per statement, continuations joined."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-
-    current = None
-    for number, line in enumerate(lines, start=1):
-        line = line.split(";", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if current is None:
-                raise ModelError(f"{path}:{number}: continuation without a statement")
-            current[1] += " " + stripped[1:]
-            continue
-        if current is not None:
-            yield tuple(current)
-        current = [number, stripped]
-    if current is not None:
-        yield tuple(current)
-
-
-def split_statement(text, where):
-    """Split into positional words and an ordered {name: expression} dict."""
-    words, word, depth, quote = [], "", 0, None
-    for character in text:
-        if quote:
-            word += character
-            if character == quote:
-                quote = None
-        elif character in "'\"":
-            quote = character
-            word += character
-        elif character in "{(":
-            depth += 1
-            word += character
-        elif character in "})":
-            depth -= 1
-            if depth < 0:
-                raise ModelError(f"{where}: unbalanced brackets")
-            word += character
-        elif character.isspace() and depth == 0:
-            if word:
-                words.append(word)
-            word = ""
-        else:
-            word += character
-    if depth or quote:
-        raise ModelError(f"{where}: unbalanced brackets or quotes")
-    if word:
-        words.append(word)
-
-    # Rejoin "name = value" pairs, then fold trailing words such as
-    # "+ process_mc_factor*..." of the parameter files into the value
-    joined = []
-    index = 0
-    while index < len(words):
-        item = words[index]
-        if index + 1 < len(words) and words[index + 1] == "=":
-            item += "=" + (words[index + 2] if index + 2 < len(words) else "")
-            index += 2
-        elif index + 1 < len(words) and words[index + 1].startswith("=") and not item.endswith("="):
-            item += words[index + 1]
-            index += 1
-        elif item.endswith("=") and index + 1 < len(words):
-            item += words[index + 1]
-            index += 1
-        joined.append(item)
-        index += 1
-
-    positional, assignments, last = [], {}, None
-    assignment = re.compile(r"^([A-Za-z_]\w*)=(?!=)(.*)$")
-    for item in joined:
-        match = assignment.match(item)
-        if match:
-            last = match.group(1).lower()
-            if not match.group(2):
-                raise ModelError(f"{where}: no value for {last}")
-            assignments[last] = match.group(2)
-        elif last is None:
-            positional.append(item.lower())
-        else:
-            assignments[last] += " " + item
-    return positional, assignments
-
-
-# Expressions
-
-TOKEN = re.compile(
-    r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(?P<suffix>[A-Za-z]*)"
-    r"|(?P<name>[A-Za-z_]\w*)|(?P<operator>\*\*|[-+*/^(),]))"
-)
-
-
-def to_python(expression, where):
-    text = expression.replace("{", " ").replace("}", " ").replace("'", " ").replace('"', " ")
-    parts, position = [], 0
-    while position < len(text):
-        if text[position:].strip() == "":
-            break
-        match = TOKEN.match(text, position)
-        if not match:
-            raise ModelError(f"{where}: cannot read {expression!r}")
-        position = match.end()
-        if match.group("number"):
-            value = float(match.group("number"))
-            suffix = match.group("suffix").lower()
-            if suffix:
-                scale = SUFFIXES.get("meg" if suffix.startswith("meg") else "mil" if suffix == "mil" else suffix)
-                if scale is None:
-                    raise ModelError(f"{where}: bad number in {expression!r}")
-                value *= scale
-            parts.append(repr(value))
-        elif match.group("name"):
-            parts.append(match.group("name").lower())
-        else:
-            parts.append("**" if match.group("operator") == "^" else match.group("operator"))
-    try:
-        return ast.parse(" ".join(parts), mode="eval").body
-    except SyntaxError as error:
-        raise ModelError(f"{where}: cannot read {expression!r}") from error
-
-
-FUNCTIONS = {
-    "abs": abs,
-    "sqrt": math.sqrt,
-    "exp": math.exp,
-    "log": math.log,
-    "tanh": math.tanh,
-    "min": min,
-    "max": max,
-    "floor": math.floor,
-    # Nominal value, as every random term is multiplied by a zero switch too
-    "agauss": lambda nominal, *rest: nominal,
-    "gauss": lambda nominal, *rest: nominal,
-}
-OPERATORS = {
-    ast.Add: lambda a, b: a + b,
-    ast.Sub: lambda a, b: a - b,
-    ast.Mult: lambda a, b: a * b,
-    ast.Div: lambda a, b: a / b,
-    ast.Pow: lambda a, b: a ** b,
-}
-
-
-class Scope:
-    """Parameters with lazy evaluation, falling back to a parent scope."""
-
-    def __init__(self, expressions, parent=None, name="global"):
-        self.expressions = expressions
-        self.parent = parent
-        self.name = name
-        self.values = {}
-        self.pending = set()
-
-    def __getitem__(self, name):
-        if name in self.values:
-            return self.values[name]
-        if name not in self.expressions:
-            if self.parent is None:
-                raise ModelError(f"parameter {name} is not defined")
-            return self.parent[name]
-        if name in self.pending:
-            raise ModelError(f"parameter {name} depends on itself")
-        self.pending.add(name)
-        try:
-            self.values[name] = self.evaluate(self.expressions[name], f"{self.name}: {name}")
-        finally:
-            self.pending.discard(name)
-        return self.values[name]
-
-    def evaluate(self, expression, where):
-        try:
-            return float(self.walk(to_python(expression, where), where))
-        except ModelError:
-            raise
-        except (ArithmeticError, ValueError, TypeError) as error:
-            raise ModelError(f"{where}: {error} in {expression!r}") from error
-
-    def walk(self, node, where):
-        if isinstance(node, ast.Constant):
-            return node.value
-        if isinstance(node, ast.Name):
-            return self[node.id]
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            value = self.walk(node.operand, where)
-            return -value if isinstance(node.op, ast.USub) else value
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](self.walk(node.left, where), self.walk(node.right, where))
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name):
-            # R_f is wanted at zero bias, so every node voltage is zero
-            if node.func.id == "v":
-                return 0.0
-            if node.func.id in FUNCTIONS:
-                return FUNCTIONS[node.func.id](*(self.walk(argument, where) for argument in node.args))
-        raise ModelError(f"{where}: unsupported expression {ast.dump(node)}")
-
-
-# Kit files
-
-class Subcircuit:
-    def __init__(self, name, ports, defaults, where):
-        self.name = name
-        self.ports = ports
-        self.defaults = defaults
-        self.where = where
-        self.parameters = {}
-        self.models = {}
-        self.resistors = []
-
-
-def read_models(path, parameters, models, subcircuits):
-    subcircuit = None
-    for number, text in statements(path):
-        where = f"{Path(path).name}:{number}"
-        positional, assignments = split_statement(text, where)
-        if not positional:
-            raise ModelError(f"{where}: statement without a keyword")
-        keyword = positional[0]
-
-        if keyword == ".subckt":
-            if subcircuit is not None:
-                raise ModelError(f"{where}: nested .subckt")
-            if len(positional) < 3:
-                raise ModelError(f"{where}: .subckt without ports")
-            subcircuit = Subcircuit(positional[1], positional[2:], assignments, where)
-            subcircuits[subcircuit.name] = subcircuit
-        elif keyword == ".ends":
-            if subcircuit is None:
-                raise ModelError(f"{where}: .ends outside a subcircuit")
-            subcircuit = None
-        elif keyword == ".param":
-            if len(positional) != 1 or not assignments:
-                raise ModelError(f"{where}: cannot read .param")
-            (subcircuit.parameters if subcircuit else parameters).update(assignments)
-        elif keyword == ".model":
-            if len(positional) != 3:
-                raise ModelError(f"{where}: cannot read .model")
-            (subcircuit.models if subcircuit else models)[positional[1]] = (positional[2], assignments, where)
-        elif keyword in (".option", ".options"):
-            continue
-        elif keyword.startswith("."):
-            raise ModelError(f"{where}: unexpected {keyword}")
-        elif subcircuit is None:
-            raise ModelError(f"{where}: element outside a subcircuit")
-        elif keyword.startswith("r"):
-            subcircuit.resistors.append((positional, assignments, where))
-        elif not keyword.startswith("x"):
-            raise ModelError(f"{where}: unexpected element {keyword}")
-    if subcircuit is not None:
-        raise ModelError(f"{path}: {subcircuit.name} has no .ends")
-
-
-# ngspice makes the res_xhigh_po body a behavioural resistor and drops the
-# tc1 and tc2 of its model card, so a simulation cannot give R_f over
-# temperature. We evaluate the subcircuits and model cards here instead.
-class Kit:
-    """Resistor models of one fet and res corner of the continuous kit."""
-
-    def __init__(self, directory, fet_corner, res_corner):
-        directory = Path(directory)
-        self.parameters = {}
-        self.models = {}
-        self.subcircuits = {}
-        for name in (f"parameters_fet_{fet_corner}", f"parameters_res_{res_corner}",
-                     "models_global", "models_resistors"):
-            read_models(directory / f"{name}.spice", self.parameters, self.models, self.subcircuits)
-        self.scope = Scope(self.parameters)
-        self.scope.values.update(DECK_PARAMETERS)
-
-    def resistance(self, device, width_um, length_um, temperature_c):
-        """Terminal-to-terminal resistance in ohms at zero bias."""
-        if device not in self.subcircuits:
-            raise ModelError(f"{device} is not in models_resistors.spice")
-        subcircuit = self.subcircuits[device]
-        expressions = dict(subcircuit.defaults)
-        expressions.update(subcircuit.parameters)
-        expressions.update(w=repr(width_um), l=repr(length_um))
-        scope = Scope(expressions, self.scope, device)
-
-        edges = []
-        for positional, assignments, where in subcircuit.resistors:
-            if len(positional) not in (3, 4):
-                raise ModelError(f"{where}: cannot read resistor")
-            value = self.element(positional, assignments, where, scope, subcircuit, temperature_c)
-            edges.append((positional[1], positional[2], value))
-        return series(edges, subcircuit.ports[0], subcircuit.ports[1], subcircuit.where)
-
-    def element(self, positional, assignments, where, scope, subcircuit, temperature_c):
-        unknown = set(assignments) - {"r", "w", "l"}
-        if unknown:
-            raise ModelError(f"{where}: unsupported resistor parameters {sorted(unknown)}")
-
-        card = {}
-        if len(positional) == 4:
-            model = positional[3]
-            found = subcircuit.models.get(model) or self.models.get(model)
-            if found is None:
-                raise ModelError(f"{where}: model {model} not found")
-            kind, card, _ = found
-            if kind != "r":
-                raise ModelError(f"{where}: {model} is not a resistor model")
-            unknown = set(card) - {"rsh", "tc1", "tc2", "tnom"}
-            if unknown:
-                raise ModelError(f"{where}: unsupported model parameters {sorted(unknown)}")
-
-        if "r" in assignments:
-            value = scope.evaluate(assignments["r"], where)
-        elif "rsh" in card and {"w", "l"} <= set(assignments):
-            value = (scope.evaluate(card["rsh"], where) * scope.evaluate(assignments["l"], where)
-                     / scope.evaluate(assignments["w"], where))
-        else:
-            raise ModelError(f"{where}: resistor without r or rsh, w and l")
-
-        tc1 = scope.evaluate(card["tc1"], where) if "tc1" in card else 0.0
-        tc2 = scope.evaluate(card["tc2"], where) if "tc2" in card else 0.0
-        tnom = scope.evaluate(card["tnom"], where) if "tnom" in card else DEFAULT_TNOM_C
-        delta = temperature_c - tnom
-        if value <= 0:
-            raise ModelError(f"{where}: resistance {value} is not positive")
-        return value * (1 + tc1 * delta + tc2 * delta * delta)
-
-
-def series(edges, start, end, where):
-    """Sum a chain of resistors from start to end, refusing anything else."""
-    remaining = list(edges)
-    node, total = start, 0.0
-    while node != end:
-        touching = [edge for edge in remaining if node in edge[:2]]
-        if len(touching) != 1:
-            raise ModelError(f"{where}: resistors do not form one chain at node {node}")
-        first, second, value = touching[0]
-        remaining.remove(touching[0])
-        node = second if first == node else first
-        total += value
-    if remaining:
-        raise ModelError(f"{where}: resistors left outside the chain")
-    return total
-
+# First-cut geometry and the kit's figures for it: 96.3, 118.2 and 78.8 kOhm,
+# where ngspice gives 96.5, 108.1 and 84.2 kOhm.
+FIRST_CUT = """* pf_tia R_f alone
+XRF1 out rfm vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.5
+XRF2 rfm sum vss sky130_fd_pr__res_high_po w=0.69 l=100
+"""
 
 # Corners
 
@@ -438,22 +84,28 @@ def evaluate(parts, corner, directory=None):
     return [kit.resistance(device, width, length, corner["temp"]) for device, width, length in parts]
 
 
+def transimpedance(values):
+    total = sum(values)
+    return total * (1 - LOOP_LOSS[1]), total * (1 - LOOP_LOSS[0])
+
+
 def report(title, parts, rows, window):
     low, high = window
     labels = " + ".join(f"{device.removeprefix('sky130_fd_pr__')} w={width:g} l={length:g}"
                         for device, width, length in parts)
     names = [device.removeprefix("sky130_fd_pr__res_") for device, _, _ in parts]
     lines = [f"{title}: {labels}",
-             f"  band with margin {low / 1e3:.1f} to {high / 1e3:.1f} kOhm",
+             f"  zt band with margin {low / 1e3:.1f} to {high / 1e3:.1f} kOhm",
              f"  {'corner':<14} {'fet':<4} {'res':<5} {'temp C':>6} "
              + " ".join(f"{name + ' kOhm':>13}" for name in names)
-             + f" {'R_f kOhm':>9}  {'band':<8} kind"]
+             + f" {'R_f kOhm':>9} {'zt kOhm':>14}  {'band':<8} kind"]
     for corner, values, locked in rows:
-        total = sum(values)
-        state = "inside" if low <= total <= high else "outside"
+        least, most = transimpedance(values)
+        state = "inside" if low <= least and most <= high else "outside"
         lines.append(f"  {corner['name']:<14} {corner['fet']:<4} {corner['res']:<5} {corner['temp']:6.0f} "
                      + " ".join(f"{value / 1e3:13.2f}" for value in values)
-                     + f" {total / 1e3:9.2f}  {state:<8} {'locked' if locked else 'info'}")
+                     + f" {sum(values) / 1e3:9.2f} {least / 1e3:6.1f} {most / 1e3:6.1f}"
+                     + f"  {state:<8} {'locked' if locked else 'info'}")
     return "\n".join(lines)
 
 
@@ -469,7 +121,11 @@ def xhigh_alone(tt_corner, target):
     return length
 
 
-# Tests
+# Band and centre
+
+def test_netlist_gives_both_segments():
+    assert [device for device, _, _ in FEEDBACK] == [XHIGH, HIGH]
+
 
 def test_feedback_resistor_within_band(capsys):
     table = limits()
@@ -482,8 +138,21 @@ def test_feedback_resistor_within_band(capsys):
 
     low, high = window
     for corner, values, locked in rows:
+        least, most = transimpedance(values)
         if locked:
-            assert low <= sum(values) <= high, f"R_f = {sum(values) / 1e3:.2f} kOhm at {corner['name']}"
+            assert low <= least and most <= high, f"zt {least / 1e3:.1f} to {most / 1e3:.1f} kOhm at {corner['name']}"
+
+
+def test_transimpedance_centred_at_tt():
+    tt_corner = locked_corners(limits())[0]
+    least, most = transimpedance(evaluate(FEEDBACK, tt_corner))
+    assert CENTRE_KOHM[0] <= least / 1e3 and most / 1e3 <= CENTRE_KOHM[1]
+
+
+def test_segments_half_and_half_at_tt():
+    tt_corner = locked_corners(limits())[0]
+    xhigh, high = evaluate(FEEDBACK, tt_corner)
+    assert abs(xhigh - high) / (xhigh + high) < 0.01
 
 
 def test_xhigh_alone_leaves_band(capsys):
@@ -498,9 +167,148 @@ def test_xhigh_alone_leaves_band(capsys):
         print("\n" + report("res_xhigh_po alone", alone, rows, window))
 
     low, high = window
-    outside = [corner["name"] for corner, values, _ in rows if not low <= sum(values) <= high]
+    outside = []
+    for corner, values, _ in rows:
+        least, most = transimpedance(values)
+        if not (low <= least and most <= high):
+            outside.append(corner["name"])
     assert outside, "res_xhigh_po alone stays inside the band at every locked corner"
 
+
+# Correction of the simulated R_f
+
+SS = {"name": "ss", "fet": "ss", "res": "high", "temp": -40.0}
+FF = {"name": "ff", "fet": "ff", "res": "low", "temp": 85.0}
+
+
+@pytest.fixture
+def first_cut(tmp_path):
+    path = tmp_path / "pf_tia.spice"
+    path.write_text(FIRST_CUT)
+    return path
+
+
+def simulated(parts, corner):
+    kit = Kit(pdk_models(), corner["fet"], corner["res"])
+    return [kit.resistance(device, width, length, corner["temp"], as_simulated=True)
+            for device, width, length in parts]
+
+
+@pytest.mark.parametrize("corner, true_kohm, sim_kohm", [(SS, 118.2, 108.1), (FF, 78.8, 84.2)])
+def test_first_cut_figures(first_cut, corner, true_kohm, sim_kohm):
+    values = simulated(feedback_parts(first_cut), corner)
+    true, sim = true_feedback(values, corner, first_cut)
+    assert true / 1e3 == pytest.approx(true_kohm, abs=0.05)
+    assert sim / 1e3 == pytest.approx(sim_kohm, abs=0.05)
+
+
+def test_high_po_keeps_its_tempco_when_simulated():
+    kit = Kit(pdk_models(), "ss", "high")
+    device, width, length = FEEDBACK[1]
+    assert kit.resistance(device, width, length, -40.0, as_simulated=True) == kit.resistance(
+        device, width, length, -40.0)
+
+
+def test_lone_copy_off_the_netlist_fails(first_cut):
+    # The deck's copies of the new geometry against the first-cut netlist
+    values = simulated(FEEDBACK, SS)
+    with pytest.raises(ModelError, match="lone copy of xrf1 reads"):
+        true_feedback(values, SS, first_cut)
+
+
+def test_simulated_tempco_fails(first_cut):
+    # A future ngspice that keeps the body tempco would be corrected twice.
+    kit = Kit(pdk_models(), "ss", "high")
+    values = [kit.resistance(device, width, length, -40.0) for device, width, length in feedback_parts(first_cut)]
+    with pytest.raises(ModelError, match="without its body tempco"):
+        true_feedback(values, SS, first_cut)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("XRF1 out rfm vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.5\n", "no xrf2"),
+    (FIRST_CUT + "XRF2 a b vss sky130_fd_pr__res_high_po w=0.69 l=10\n", "xrf2 appears twice"),
+    (FIRST_CUT.replace("l=100", "l=100 m=2"), "w and l alone"),
+    (FIRST_CUT.replace(" w=0.69 l=100", " l=100"), "w and l alone"),
+    (FIRST_CUT.replace("rfm sum vss", "rfm sum"), "three-terminal"),
+])
+def test_broken_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "pf_tia.spice"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        feedback_parts(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        feedback_parts(tmp_path / "absent.spice")
+
+
+# Corner from the run's environment
+
+RUN = {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "-40", "SIGNOFF_RES": "high"}
+
+
+def test_corner_from_environment():
+    assert corner_from_environment(RUN) == SS
+    typical = dict(RUN, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_RES="typ")
+    assert corner_from_environment(typical) == {"name": "tt", "fet": "tt", "res": "nom", "temp": 27.0}
+
+
+@pytest.mark.parametrize("name", sorted(RUN))
+def test_missing_variable_fails(name):
+    environment = {key: value for key, value in RUN.items() if key != name}
+    with pytest.raises(ModelError, match=name):
+        corner_from_environment(environment)
+    with pytest.raises(ModelError, match=name):
+        corner_from_environment(dict(RUN, **{name: " "}))
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_RES", "nominal", "SIGNOFF_RES is 'nominal'"),
+    ("SIGNOFF_TEMP", "cold", "SIGNOFF_TEMP is 'cold'"),
+    ("SIGNOFF_TEMP", "nan", "SIGNOFF_TEMP is 'nan'"),
+])
+def test_bad_variable_fails(name, value, message):
+    with pytest.raises(ModelError, match=message):
+        corner_from_environment(dict(RUN, **{name: value}))
+
+
+# Values in the deck's log
+
+LOG = """rf_xhigh_sim_ohm = 1.0000000000e+03
+noise
+rf_high_sim_ohm = 2.0000000000e+03
+rf_xhigh_sim_ohm = 5.2268500000e+04
+"""
+
+
+def test_log_gives_last_value(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(LOG)
+    assert read_log(path, ("rf_xhigh_sim_ohm", "rf_high_sim_ohm")) == {
+        "rf_xhigh_sim_ohm": 52268.5, "rf_high_sim_ohm": 2000.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("rf_high_sim_ohm", "rf_other_ohm"), "prints no rf_high_sim_ohm"),
+    (LOG.replace("2.0000000000e+03", "nan"), "line 3: rf_high_sim_ohm is nan"),
+    (LOG.replace("2.0000000000e+03", "-2.0e+03"), "is -2.0e\\+03, not a positive"),
+    (LOG.replace("2.0000000000e+03", "2.0.0e+03"), "is 2.0.0e\\+03"),
+    (LOG.replace("2.0000000000e+03", "0"), "is 0, not a positive"),
+])
+def test_broken_log_fails(tmp_path, text, message):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        read_log(path, ("rf_xhigh_sim_ohm", "rf_high_sim_ohm"))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        read_log(tmp_path / "absent.log", ("rf_xhigh_sim_ohm",))
+
+
+# Damaged kit
 
 def damage_missing(directory):
     (directory / "models_resistors.spice").unlink()
