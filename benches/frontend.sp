@@ -24,15 +24,27 @@ Cload out 0 2p
 Xpd p 0 photodiode idc=20u
 Btone p 0 I = 0.2u*sin(2*pi*4k*time)*min(max(v(emit)/{vdd}, 0), 1)
 
+* lone copies of the R_f segments, for the tempco that ngspice drops
+Vrx rx 0 10m
+Xrx rx 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=16.57
+Vrh rh 0 10m
+Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
+
 * power-down start: res_xhigh_po has a false solution far above the rails
 .nodeset v(xtop.xtia.rfm)=0 v(out)=0 v(xtop.sum)=0
 
 .control
 set num_threads=1
-save v(out) v(vref) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd)
+save v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd) i(vrx) i(vrh)
 tran 50n 1.06m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat v(out) v(vref) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd)
+wrdata frontend.dat v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd)
+
+meas tran rx_current avg i(vrx) from=0.5m to=1m
+meas tran rh_current avg i(vrh) from=0.5m to=1m
+let rf_xhigh_sim_ohm = abs(10m/rx_current)
+let rf_high_sim_ohm = abs(10m/rh_current)
+print rf_xhigh_sim_ohm rf_high_sim_ohm
 .endc
 .end

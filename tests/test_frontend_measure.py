@@ -1,9 +1,11 @@
 """Tests of the frontend bench measurement on records with known figures."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +16,17 @@ from script_runner import run_script
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "frontend.py"
 CASES = ROOT / "tests" / "cases" / "frontend"
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
 
-COLUMNS = ["time", "v(out)", "v(vref)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)"]
+from feedback import Kit, feedback_parts, pdk_models  # noqa: E402
+
+COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(p)",
+           "i(vvdd)"]
 REQUIRED = [name for name in COLUMNS if name != "v(sample)"]
 
 VDD = 1.8
 TONE_HZ = 4000.0
+PERIOD = 1 / TONE_HZ
 CYCLE = 1 / 256e3
 RELEASE = (10.0e-6, 10.1e-6)
 WAKE = 27.5e-6
@@ -27,6 +34,25 @@ HOLD_END = WAKE + 254 * CYCLE
 STOP = 1.06e-3
 PERIODS = 3
 P_LOW_AT, P_HIGH_AT = 301.3e-6, 702.9e-6
+
+# Corners of the run, with the lone copies' values that ngspice would print.
+# At 25 C the xhigh body sits at its TNOM, so the true and simulated R_f agree.
+CORNERS = {
+    "tnom": ("tt", "typ", "nom", 25.0),
+    "ss": ("ss", "high", "high", -40.0),
+    "ff": ("ff", "low", "low", 85.0),
+}
+
+
+def segments(corner, as_simulated):
+    fet, _, res, temp = CORNERS[corner]
+    kit = Kit(pdk_models(), fet, res)
+    return [kit.resistance(device, width, length, temp, as_simulated=as_simulated)
+            for device, width, length in feedback_parts()]
+
+
+def rf_ratio(corner):
+    return sum(segments(corner, False)) / sum(segments(corner, True))
 
 
 # Synthetic records
@@ -53,9 +79,19 @@ def steps(time, after, initial, edges):
     return values
 
 
+def hold_profile(first=None, middle=3.0, last=None):
+    """OUT - VREF in mV over the hold: the first period, the middle and the last period."""
+    return (
+        (WAKE, middle if first is None else first),
+        (WAKE + PERIOD, middle),
+        (HOLD_END - PERIOD, middle if last is None else last),
+    )
+
+
 def frontend_record(
     seed=1,
-    offsets_mv=(3.0, 3.0, 3.0),
+    profile=hold_profile(),
+    input_mv=0.0,
     tone_mv=20.0,
     supply_ua=170.0,
     ready_edges=((WAKE, VDD),),
@@ -63,8 +99,9 @@ def frontend_record(
     pd_falls=True,
     spacing=(0.1e-6, 2.5e-6),
 ):
-    boundaries = [WAKE + k / TONE_HZ for k in range(len(offsets_mv) + 1)]
+    boundaries = [WAKE + k * PERIOD for k in range(PERIODS + 1)]
     breakpoints = list(RELEASE) + boundaries + [HOLD_END, HOLD_END + 3 * CYCLE]
+    breakpoints += [edge for edge, _ in profile]
     breakpoints += [edge for edge, _ in ready_edges] + [edge for edge, _ in emit_edges]
     time, after = time_grid(seed, sorted(set(breakpoints)), spacing)
 
@@ -75,15 +112,14 @@ def frontend_record(
     ready = steps(time, after, 0.0, ready_edges)
     emit = steps(time, after, 0.0, emit_edges)
 
-    # Output, with other content around the measured periods to show leaks
+    # Output, with other content around the hold to show leaks
     vref = 0.9 + 5e-3 * np.sin(2 * math.pi * 700 * time)
-    edges = [(WAKE, offsets_mv[0] * 1e-3)]
-    edges += [(boundary, offset * 1e-3) for boundary, offset in zip(boundaries[1:], offsets_mv[1:])]
-    edges += [(boundaries[-1], 40e-3), (HOLD_END, -60e-3)]
+    edges = [(edge, value * 1e-3) for edge, value in profile] + [(HOLD_END, -60e-3)]
     offset = steps(time, after, 60e-3, edges)
-    measured = steps(time, after, 0.0, [(boundaries[0], 1.0), (boundaries[-1], 0.0)])
-    tone = tone_mv * 1e-3 * np.sin(2 * math.pi * TONE_HZ * (time - WAKE) + 0.7) * measured
+    held = steps(time, after, 0.0, [(WAKE, 1.0), (HOLD_END, 0.0)])
+    tone = tone_mv * 1e-3 * np.sin(2 * math.pi * TONE_HZ * (time - WAKE) + 0.7) * held
     out = vref + offset + tone
+    summing = vref + input_mv * 1e-3
 
     # Supply, negative while the source delivers current
     active = supply_ua * 1e-6 + 10e-6 * np.sin(2 * math.pi * TONE_HZ * (time - WAKE))
@@ -94,7 +130,7 @@ def frontend_record(
     p[np.argmin(np.abs(time - P_LOW_AT))] = -0.12
     p[np.argmin(np.abs(time - P_HIGH_AT))] = 1.85
 
-    values = [time, out, vref, ready, sample, emit, pd, p, -current]
+    values = [time, out, vref, summing, ready, sample, emit, pd, p, -current]
     return dict(zip(COLUMNS, values))
 
 
@@ -105,6 +141,7 @@ def ramp_record(seed):
     values = [
         time,
         0.9 + 1e-3 + 40.0 * (time - WAKE),
+        np.full(time.shape, 0.9),
         np.full(time.shape, 0.9),
         steps(time, after, 0.0, [(WAKE, VDD)]),
         steps(time, after, VDD, [(WAKE - CYCLE, 0.0)]),
@@ -125,14 +162,38 @@ def write_record(path, record, columns=COLUMNS):
     return path
 
 
+def write_log(path, corner):
+    xhigh, high = segments(corner, as_simulated=True)
+    path.write_text(f"rf_xhigh_sim_ohm = {xhigh:.10e}\nrf_high_sim_ohm = {high:.10e}\n")
+    return path
+
+
 # Running the script
 
-def measure(path, *options):
-    return run_script(SCRIPT, path, *options)
+def corner_variables(corner):
+    fet, res, _, temp = CORNERS[corner]
+    return {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": fet, "SIGNOFF_TEMP": f"{temp:g}", "SIGNOFF_RES": res}
 
 
-def measure_ok(path, *options):
-    code, figures, errors = measure(path, *options)
+@pytest.fixture(autouse=True)
+def run_corner(monkeypatch):
+    def use(corner):
+        for name, value in corner_variables(corner).items():
+            monkeypatch.setenv(name, value)
+    use("tnom")
+    return use
+
+
+def measure(path, *options, corner=None):
+    # The run's corner is taken from the environment unless one is named.
+    if corner is not None:
+        os.environ.update(corner_variables(corner))
+    log = write_log(path.parent / "run.log", corner or os.environ.get("SIGNOFF_CORNER", "tnom"))
+    return run_script(SCRIPT, path, "--log", log, *options)
+
+
+def measure_ok(path, *options, corner=None):
+    code, figures, errors = measure(path, *options, corner=corner)
     assert code == 0, errors
     return figures
 
@@ -161,34 +222,129 @@ def test_tone_and_offset(tmp_path, record):
     figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
     assert figures["tone_mv"] == pytest.approx(20.0, rel=0.01)
     assert figures["residual_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(0.0, abs=0.05)
     assert figures["residual_periods"] == PERIODS
     assert figures["hold_us"] == pytest.approx(254 * CYCLE * 1e6, abs=1e-3)
 
 
-@pytest.mark.parametrize("offsets_mv", [(2, -7, 4), (4, -7, 2), (-7, 2, 4), (4, 2, -7), (7, -2, -4), (-4, -2, 7)])
-def test_worst_period_offset(tmp_path, offsets_mv):
-    path = write_record(tmp_path / "frontend.dat", frontend_record(offsets_mv=offsets_mv))
+# Residual over the whole hold
+
+def test_only_last_period_off(tmp_path):
+    # The first three periods after READY hold only 8 us of the last period.
+    path = write_record(tmp_path / "frontend.dat", frontend_record(profile=hold_profile(last=12.0)))
     figures = measure_ok(path)
-    assert figures["residual_mv"] == pytest.approx(7.0, abs=0.1)
+    assert figures["residual_mv"] == pytest.approx(12.0, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(9.0, abs=0.1)
+
+
+def test_only_first_period_off(tmp_path):
+    path = write_record(tmp_path / "frontend.dat", frontend_record(profile=hold_profile(first=12.0)))
+    figures = measure_ok(path)
+    assert figures["residual_mv"] == pytest.approx(12.0, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(9.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, middle, last, worst, droop", [
+    (7, 3, -10, 10, 17),
+    (-10, 3, 7, 10, 17),
+    (10, 3, -7, 10, 17),
+    (-7, 3, 10, 10, 17),
+    (2, -7, 4, 7, 2),
+    (4, -7, 2, 7, 2),
+    (2, 9, 2, 9, 0),
+])
+def test_worst_period_offset(tmp_path, first, middle, last, worst, droop):
+    record = frontend_record(profile=hold_profile(first=first, middle=middle, last=last))
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    assert figures["residual_mv"] == pytest.approx(worst, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(droop, abs=0.1)
     assert figures["tone_mv"] == pytest.approx(20.0, rel=0.01)
 
 
 def test_coarse_grid_ramp(tmp_path):
-    # A 40 mV/ms ramp from 1 mV has period means of 6, 16 and 26 mV and a
-    # 4 kHz component of 2 x slope / omega. The supply ramps 50 uA/ms from
-    # 100 uA.
+    # A 40 mV/ms ramp from 1 mV has means of 6, 16 and 26 mV over the periods
+    # after READY and 35.6875 mV over the period that ends where EMIT falls,
+    # 867.1875 us later at its middle. The 4 kHz component is 2 x slope /
+    # omega. The supply ramps 50 uA/ms from 100 uA.
     figures = measure_ok(write_record(tmp_path / "frontend.dat", ramp_record(seed=3)))
     assert figures["residual_periods"] == PERIODS
-    assert figures["residual_mv"] == pytest.approx(26.0, abs=1e-3)
+    assert figures["residual_mv"] == pytest.approx(35.6875, abs=1e-3)
+    assert figures["droop_mv"] == pytest.approx(29.6875, abs=1e-3)
     assert figures["tone_mv"] == pytest.approx(2 * 40.0 / (2 * math.pi * TONE_HZ) * 1e3, rel=1e-4)
     assert figures["iactive_ua"] == pytest.approx(118.75, abs=1e-3)
 
 
 def test_offset_gives_no_tone_on_coarse_grid(tmp_path):
-    record = frontend_record(seed=5, offsets_mv=(25.0, 25.0, 25.0), tone_mv=0.0, spacing=(5e-6, 25e-6))
+    record = frontend_record(seed=5, profile=hold_profile(middle=25.0), tone_mv=0.0, spacing=(5e-6, 25e-6))
     figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
     assert figures["residual_mv"] == pytest.approx(25.0, abs=1e-3)
     assert figures["tone_mv"] < 1e-4
+
+
+# True R_f
+
+def test_ratio_of_test_corners():
+    assert rf_ratio("tnom") == pytest.approx(1.0, abs=1e-12)
+    assert rf_ratio("ss") > 1.05
+    assert rf_ratio("ff") < 0.95
+
+
+def test_tone_follows_true_rf(tmp_path):
+    path = write_record(tmp_path / "frontend.dat", frontend_record())
+    figures = measure_ok(path, corner="ss")
+    assert figures["tone_sim_mv"] == pytest.approx(20.0, rel=0.01)
+    assert figures["tone_mv"] == pytest.approx(20.0 * rf_ratio("ss"), rel=0.01)
+    assert figures["rf_true_kohm"] / figures["rf_sim_kohm"] == pytest.approx(rf_ratio("ss"), rel=1e-6)
+
+
+def test_only_feedback_share_scales(tmp_path):
+    # 2 mV at the summing node and 5 mV across R_f
+    path = write_record(tmp_path / "frontend.dat", frontend_record(profile=hold_profile(middle=7.0), input_mv=2.0))
+    figures = measure_ok(path, corner="ss")
+    assert figures["residual_sim_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["residual_mv"] == pytest.approx(2.0 + 5.0 * rf_ratio("ss"), abs=0.05)
+
+
+def test_correction_never_lowers_residual(tmp_path):
+    # 4 mV at the summing node against -3 mV across R_f: scaling R_f's share
+    # up would lower the magnitude, so the simulated figure stands.
+    path = write_record(tmp_path / "frontend.dat", frontend_record(profile=hold_profile(middle=1.0), input_mv=4.0))
+    figures = measure_ok(path, corner="ss")
+    assert figures["residual_mv"] == pytest.approx(1.0, abs=0.05)
+
+    path = write_record(tmp_path / "hot.dat", frontend_record(profile=hold_profile(middle=10.0)))
+    figures = measure_ok(path, corner="ff")
+    assert figures["residual_mv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["tone_mv"] == pytest.approx(20.0 * rf_ratio("ff"), rel=0.01)
+
+
+def test_droop_follows_true_rf(tmp_path):
+    path = write_record(tmp_path / "frontend.dat", frontend_record(profile=hold_profile(last=12.0)))
+    figures = measure_ok(path, corner="ss")
+    assert figures["droop_sim_mv"] == pytest.approx(9.0, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(9.0 * rf_ratio("ss"), abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_RES"])
+def test_missing_corner_variable_fails(tmp_path, monkeypatch, record, name):
+    monkeypatch.delenv(name)
+    assert_fails(write_record(tmp_path / "frontend.dat", record), name)
+
+
+def test_missing_log_fails(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", record)
+    code, figures, errors = run_script(SCRIPT, path, "--log", tmp_path / "absent.log")
+    assert code == 2 and figures == {}
+    assert "cannot read" in errors
+
+
+def test_log_of_other_corner_fails(tmp_path, record, run_corner):
+    path = write_record(tmp_path / "frontend.dat", record)
+    log = write_log(tmp_path / "run.log", "ss")
+    run_corner("ff")
+    code, figures, errors = run_script(SCRIPT, path, "--log", log)
+    assert code == 2 and figures == {}
+    assert "lone copy" in errors
 
 
 def test_ready_time(tmp_path, record):
@@ -247,6 +403,7 @@ def test_real_ngspice_record(tmp_path):
     assert figures["hold_us"] == pytest.approx(992.1875, abs=1e-3)
     assert figures["residual_periods"] == PERIODS
     assert figures["residual_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(0.0, abs=0.05)
     assert figures["tone_mv"] == pytest.approx(20.0, rel=0.01)
     assert figures["iactive_ua"] == pytest.approx(180.0, rel=1e-3)
     assert figures["p_min_v"] == pytest.approx(-0.1, abs=1e-6)
@@ -330,10 +487,10 @@ def test_garbled_field_fails(tmp_path, record, field, reason):
 
 
 @pytest.mark.parametrize("change, reason", [
-    pytest.param(lambda line: line.rsplit(None, 1)[0], "short row, 8 of 9", id="short"),
-    pytest.param(lambda line: line + " 1.0", "10 fields", id="long"),
-    pytest.param(lambda line: "", "short row, 0 of 9", id="blank"),
-    pytest.param(lambda line: line.replace("e-", "e -", 1), "10 fields", id="split-exponent"),
+    pytest.param(lambda line: line.rsplit(None, 1)[0], "short row, 9 of 10", id="short"),
+    pytest.param(lambda line: line + " 1.0", "11 fields", id="long"),
+    pytest.param(lambda line: "", "short row, 0 of 10", id="blank"),
+    pytest.param(lambda line: line.replace("e-", "e -", 1), "11 fields", id="split-exponent"),
 ])
 def test_garbled_line_fails(tmp_path, record, change, reason):
     path = write_record(tmp_path / "frontend.dat", record)

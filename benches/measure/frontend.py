@@ -8,7 +8,9 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("time", "v(out)", "v(vref)", "v(ready)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)")
+from feedback import ModelError, correction_from_run
+
+COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_FIELD = re.compile(NUMBER)
 NUMBER_ROW = re.compile(rf"\s*{NUMBER}(?:\s+{NUMBER})*\s*")
@@ -31,7 +33,7 @@ def diagnose_row(line_number, fields, names):
     raise MeasureError(f"line {line_number}: cannot parse the row")
 
 
-def read_record(path):
+def read_record(path, columns=COLUMNS):
     try:
         with open(path, encoding="ascii") as handle:
             text = handle.read()
@@ -55,7 +57,7 @@ def read_record(path):
     for name in set(names):
         if names.count(name) > 1:
             raise MeasureError(f"the header names column {name} twice")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError("missing column " + ", ".join(missing))
 
@@ -89,7 +91,7 @@ def read_record(path):
     if time[-1] <= time[0]:
         raise MeasureError("the time column does not advance")
 
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+    return {name: data[:, names.index(name)] for name in columns}
 
 
 # Edges
@@ -143,7 +145,7 @@ def exponential_weights(rate):
     return whole, ramp
 
 
-def tone_amplitude(time, values, start, stop, frequency):
+def tone_component(time, values, start, stop, frequency):
     # Each linear piece is integrated against the exponential exactly, so a
     # constant offset adds nothing to the tone however coarse the time steps.
     lower, upper, at_lower, at_upper = clip(time, values, start, stop)
@@ -152,14 +154,65 @@ def tone_amplitude(time, values, start, stop, frequency):
     whole, ramp = exponential_weights(-1j * omega * step)
     phase = np.exp(-1j * omega * (lower - start))
     integral = np.sum(step * phase * (at_lower * (whole - ramp) + at_upper * ramp))
-    return abs(2 * integral / (stop - start))
+    return 2 * integral / (stop - start)
+
+
+# Output split at the summing node
+
+def output_shares(record):
+    """OUT - VREF as U2's input share (sum - VREF) and R_f's share (OUT - sum)."""
+    summing = record["v(xtop.sum)"]
+    return summing - record["v(vref)"], record["v(out)"] - summing
+
+
+# Whole tone periods of a hold
+
+def whole_periods(start, stop, frequency):
+    """Periods tiled from the start and from the stop, first and last included."""
+    count = math.floor((stop - start) * frequency)
+    if count < 1:
+        raise MeasureError(
+            f"the hold from {start * 1e6:.6g} to {stop * 1e6:.6g} us is shorter than one tone period")
+    forward = [(start + k / frequency, start + (k + 1) / frequency) for k in range(count)]
+    backward = [(stop - (k + 1) / frequency, stop - k / frequency) for k in reversed(range(count))]
+    return forward, backward
+
+
+def hold_figures(record, start, stop, frequency, ratio):
+    """Residual and droop in V over one hold, simulated and with R_f's share scaled by ratio.
+
+    The corrected figures never fall below the simulated ones, so a ratio under
+    one leaves them as simulated.
+    """
+    time = record["time"]
+    input_share, feedback_share = output_shares(record)
+    forward, backward = whole_periods(start, stop, frequency)
+    tiles = forward + backward
+
+    inputs = np.array([mean(time, input_share, a, b) for a, b in tiles])
+    feedbacks = np.array([mean(time, feedback_share, a, b) for a, b in tiles])
+    simulated = inputs + feedbacks
+    corrected = inputs + ratio * feedbacks
+
+    # first tile starts the hold, last tile ends it
+    droop_simulated = simulated[-1] - simulated[0]
+    droop_corrected = corrected[-1] - corrected[0]
+    return {
+        "periods": len(forward),
+        "forward": forward,
+        "residual_sim": float(np.max(np.abs(simulated))),
+        "residual": float(np.max(np.maximum(np.abs(simulated), np.abs(corrected)))),
+        "droop_sim": abs(droop_simulated),
+        "droop": max(abs(droop_simulated), abs(droop_corrected)),
+    }
 
 
 # Figures
 
-def measure(record, vdd, tone_hz):
+def measure(record, vdd, tone_hz, rf_true, rf_simulated):
     time = record["time"]
     level = vdd / 2
+    ratio = rf_true / rf_simulated
 
     releases = crossings(time, record["v(pd)"], level, rising=False)
     if not releases.size:
@@ -180,32 +233,45 @@ def measure(record, vdd, tone_hz):
     falls = falls[falls > wake]
     if not falls.size:
         raise MeasureError(f"EMIT never falls after READY rises at {wake * 1e6:.6g} us")
-    hold = falls[0] - wake
+    end = falls[0]
 
-    periods = math.floor(hold * tone_hz)
-    if periods < 1:
-        raise MeasureError(f"the hold of {hold * 1e6:.6g} us is shorter than one tone period")
-    edges = wake + np.arange(periods + 1) / tone_hz
-
-    signal = record["v(out)"] - record["v(vref)"]
-    offsets = [mean(time, signal, start, stop) for start, stop in zip(edges[:-1], edges[1:])]
-    tone = tone_amplitude(time, signal, edges[0], edges[-1], tone_hz)
-    supply = mean(time, -record["i(vvdd)"], edges[0], edges[-1])
+    hold = hold_figures(record, wake, end, tone_hz, ratio)
+    first, last = hold["forward"][0][0], hold["forward"][-1][1]
+    input_share, feedback_share = output_shares(record)
+    tone_input = tone_component(time, input_share, first, last, tone_hz)
+    tone_feedback = tone_component(time, feedback_share, first, last, tone_hz)
+    supply = mean(time, -record["i(vvdd)"], first, last)
 
     figures = [
         ("ready_us", (wake - release) * 1e6),
-        ("hold_us", hold * 1e6),
-        ("residual_mv", max(abs(offset) for offset in offsets) * 1e3),
-        ("residual_periods", periods),
-        ("tone_mv", tone * 1e3),
+        ("hold_us", (end - wake) * 1e6),
+        ("residual_mv", hold["residual"] * 1e3),
+        ("residual_sim_mv", hold["residual_sim"] * 1e3),
+        ("droop_mv", hold["droop"] * 1e3),
+        ("droop_sim_mv", hold["droop_sim"] * 1e3),
+        ("residual_periods", hold["periods"]),
+        ("tone_mv", abs(tone_input + ratio * tone_feedback) * 1e3),
+        ("tone_sim_mv", abs(tone_input + tone_feedback) * 1e3),
         ("iactive_ua", supply * 1e6),
         ("p_min_v", float(np.min(record["v(p)"]))),
         ("p_max_v", float(np.max(record["v(p)"]))),
+        ("rf_true_kohm", rf_true / 1e3),
+        ("rf_sim_kohm", rf_simulated / 1e3),
     ]
+    check_finite(figures)
+    return figures
+
+
+def check_finite(figures):
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")
-    return figures
+
+
+def print_figures(figures):
+    for name, value in figures:
+        text = str(value) if isinstance(value, int) else f"{value:.7g}"
+        print(f"{name} = {text}")
 
 
 def positive(text):
@@ -218,19 +284,19 @@ def positive(text):
 def main():
     parser = argparse.ArgumentParser(description="Figures of the frontend bench from its wrdata record.")
     parser.add_argument("file", help="wrdata record of the transient")
+    parser.add_argument("--log", required=True, help="run.log of the deck, with the lone copies of R_f")
     parser.add_argument("--vdd", type=positive, default=1.8, help="supply in V, edges are taken at half of it")
     parser.add_argument("--tone-hz", type=positive, default=4000.0, help="tone frequency in Hz")
     args = parser.parse_args()
 
     try:
-        figures = measure(read_record(args.file), args.vdd, args.tone_hz)
-    except MeasureError as error:
+        rf_true, rf_simulated = correction_from_run(args.log)
+        figures = measure(read_record(args.file), args.vdd, args.tone_hz, rf_true, rf_simulated)
+    except (MeasureError, ModelError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 2
 
-    for name, value in figures:
-        text = str(value) if isinstance(value, int) else f"{value:.7g}"
-        print(f"{name} = {text}")
+    print_figures(figures)
     return 0
 
 

@@ -1,7 +1,7 @@
 frontend measurement check on a real ngspice wrdata record
 * Ideal sources stand in for the circuit so every figure is known exactly:
-* ready_us 17.455, hold_us 992.1875, residual 3 mV, tone 20 mV, iactive 180 uA,
-* p from -0.1 V to 1.2 V.
+* ready_us 17.455, hold_us 992.1875, residual 3 mV (1 mV of it at the summing
+* node), droop 0, tone 20 mV, iactive 180 uA, p from -0.1 V to 1.2 V.
 
 Vvdd vdd 0 DC 1.8
 Rload vdd 0 10k
@@ -14,12 +14,18 @@ Vemit emit 0 PWL(0 0 27.5u 0 27.51u 1.8 1019.6875u 1.8 1019.6975u 0)
 Vvref vref 0 DC 0.9
 Vtone out vref SIN(3m 20m 4k)
 
+* summing node inside the top, as in the bench
+.subckt top vref
+Vinput sum vref DC 1m
+.ends top
+Xtop vref top
+
 Vp p 0 PWL(0 0.6 500u 0.6 500.1u -0.1 500.2u 0.6 800u 0.6 800.1u 1.2 800.2u 0.6)
 
 .control
 tran 0.5u 1.06m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat v(out) v(vref) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd)
+wrdata frontend.dat v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd)
 .endc
 .end
