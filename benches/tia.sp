@@ -95,6 +95,27 @@ foreach light 0 20e-6
       set headroom = "$&margin"
       set headroom_device = xtia.xmp4
     end
+    * pf_mem through its replicas
+    let margin = 1000*(abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmt1
+    end
+    let margin = 1000*(abs(@m.xrmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrmn3.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmn3
+    end
+    let margin = 1000*(abs(@m.xrmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrmn4.msky130_fd_pr__nfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmn4
+    end
+    let margin = 1000*(abs(@m.xrmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xmem.xmp4
+    end
     let margin = 1000*(abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
@@ -119,27 +140,6 @@ foreach light 0 20e-6
     if margin < $headroom
       set headroom = "$&margin"
       set headroom_device = xbias.xmvo
-    end
-    * pf_mem through its replicas
-    let margin = 1000*(abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmt1
-    end
-    let margin = 1000*(abs(@m.xrmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrmn3.msky130_fd_pr__nfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmn3
-    end
-    let margin = 1000*(abs(@m.xrmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrmn4.msky130_fd_pr__nfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmn4
-    end
-    let margin = 1000*(abs(@m.xrmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmp4.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmp4
     end
     echo "least headroom: $headroom_device"
   end
@@ -193,7 +193,7 @@ if pm_sampling < $pm_worst
   set pm_worst = "$&pm_sampling"
 end
 
-* figures only from a checked operating point; the script scales zt by the true R_f
+* figures only from a checked operating point, and zt is scaled by the post script
 if $fails = 0
   let zt_sim_kohm = $zt_sim_kohm
   let pm_deg = $pm_worst

@@ -91,3 +91,39 @@ reaches the held current through U3's Gm) and U3 with its bias diode (40%).
 Larger mirrors in U1 lower its poles under the 10 MHz crossover of the hold
 loop, so a further step needs a slower hold loop or a filtered U3 bias with a
 fast start for the wake.
+
+Transimpedance below its centre
+-------------------------------
+
+The first cut gave 90.9 kOhm at tt. R_f was 96.3 kOhm and the loop gain of U2
+takes about 6% off it at 4 kHz. ngspice also hid the spread of R_f, because it
+keeps no tempco for the body of ``res_xhigh_po``: with the kit's equations the
+transimpedance would have been near 73 kOhm at ff, 4% above its floor. The
+``tia``, ``frontend`` and ``pattern`` benches now scale every figure that
+follows R_f by the kit's R_f over the simulated one (``feedback.py`` in
+``benches/measure``). R_f is now 104 kOhm at tt (xhigh_po l=16.57 and high_po
+l=109.3, 52 kOhm each), which gives 98.3, 121.1 and 79.7 kOhm at tt, ss and
+ff. We placed it a little below 100 kOhm at tt because R_f rises by 23% at ss
+and falls by only 18% at ff.
+
+Residual measured over part of the hold
+---------------------------------------
+
+``residual_mv`` averaged the three tone periods after READY and left the last
+230 us of the hold unmeasured, where droop is largest. The script now tiles
+whole periods from both ends of the hold, the last ending where EMIT falls,
+takes the worst of them and prints ``droop_mv``.
+
+Slow settling after a falling light step
+----------------------------------------
+
+With both directions in the ``settle`` bench, a 20 to 0 uA step inside the
+preceding hold takes 6.3 us at tt and 6.5 us at ss to settle within 20 nA, and
+a 20 to 0 uA step at the window's start takes 4.1 us at ss. Rising steps
+settle in 1.6 to 3.6 us over the corners. U3 loses its Gm as the held current
+falls to zero, and in the hold P is pushed 0.77 V above VREF at tt (0.89 V at
+ss) once OUT saturates, so the window starts with 15 to 18 pC on the
+photodiode. The fix is the symmetric-OTA U3 that keeps its Gm at zero current
+and the overload clamp of pf_tia, which are not in the netlists yet. For the
+same reason the nominal ``inject`` run at ss fails, with 4.14 us for its
+falling window.
