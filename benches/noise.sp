@@ -21,9 +21,9 @@ Xservo y out vref hold_servo
 
 * lone copies of the R_f segments, to read their values for the missing xhigh body noise
 Vrx rx 0 0.1
-Xrx rx 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=15.5
+Xrx rx 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=16.57
 Vrh rh 0 0.1
-Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=100
+Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
 .nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
