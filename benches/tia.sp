@@ -89,21 +89,6 @@ foreach light 0 20e-6
       set headroom = "$&margin"
       set headroom_device = xmem.xmp4
     end
-    let margin = 1000*(abs(@m.xfe.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmt3a
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmt3b
-    end
-    let margin = 1000*(abs(@m.xfe.xmem.xmfs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmem.xmfs.msky130_fd_pr__nfet_01v8[vdsat]))
-    if margin < $headroom
-      set headroom = "$&margin"
-      set headroom_device = xmem.xmfs
-    end
     let margin = 1000*(abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmtia.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"

@@ -1,4 +1,4 @@
-u3sweep: held current against A, range and tail headroom of the transconductor
+u3sweep: held current against A, Gm, range and headroom of the transconductor
 .include benches/lib/probes.spice
 
 * memory with bias, A driven by the bench, P held at its virtual-ground level
@@ -13,34 +13,68 @@ Vis iout pnode 0
 * P is set to VREF, where the TIA or the memory loop holds it
 Vp pnode 0 DC 0.5
 
+* replicas of U3's tail, outputs and PMOS-side mirror
+* Their terminals copy the net voltages of the devices in pf_mem, so their
+* Vdsat holds once pf_mem is extracted and renumbered. Sizes must match pf_mem.
+Etail_g tail_g 0 ib_gm 0 1
+Etail_d tail_d 0 xmem.tail3 0 1
+Xtail tail_d tail_g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+Esource_g source_g 0 xmem.gp3 0 1
+Esource_d source_d 0 iout 0 1
+Xsource source_d source_g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+Esink_g sink_g 0 xmem.da3 0 1
+Esink_d sink_d 0 iout 0 1
+Xsink sink_d sink_g 0 0 sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
+Emirror_g mirror_g 0 xmem.db3 0 1
+Emirror_d mirror_d 0 xmem.gp3 0 1
+Xmirror mirror_d mirror_g 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+
 .control
 set num_threads=1
+save all @m.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xsource.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xmirror.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let vref_op = v(vref)
 set vref_dc = "$&vref_op"
 alter vp dc = $vref_dc
-dc va 0 1.2 5m
+dc va 0 1.2 2m
+
+* range and Gm
 let is_ua = 1e6*i(vis)
+let gm_us = deriv(is_ua)
 meas dc a_zero_v when is_ua=0.2 rise=1
+meas dc a_balance_v when is_ua=0 rise=1
+meas dc a_20_v when is_ua=20 rise=1
 meas dc a_full_v when is_ua=22 rise=1
 meas dc is_max_ua max is_ua
+meas dc is_min_ua min is_ua
+meas dc u3_gm0_us find gm_us at=a_balance_v
+meas dc u3_gm20_us find gm_us at=a_20_v
 
-* tail headroom where the held current reaches 22 uA
-let vds_a = v(vdd) - v(xmem.sa)
-let vds_b = v(vdd) - v(xmem.sb)
-let sat_a = abs(@m.xmem.xmt3a.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_b = abs(@m.xmem.xmt3b.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_a = 1000*(vds_a - sat_a)
-let margin_b = 1000*(vds_b - sat_b)
-meas dc tail_a_mv find margin_a at=a_full_v
-meas dc tail_b_mv find margin_b at=a_full_v
-let u3_tail_margin_mv = tail_a_mv
-if tail_b_mv < tail_a_mv
-  let u3_tail_margin_mv = tail_b_mv
+* headroom where the held current reaches 22 uA
+let tail_mv = 1000*(v(vdd) - v(xmem.tail3) - abs(@m.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let source_mv = 1000*(v(vdd) - v(iout) - abs(@m.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
+let sink_mv = 1000*(v(iout) - abs(@m.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
+let mirror_mv = 1000*(v(xmem.gp3) - abs(@m.xmirror.msky130_fd_pr__nfet_01v8[vdsat]))
+meas dc tail_margin_mv find tail_mv at=a_full_v
+meas dc source_margin_mv find source_mv at=a_full_v
+meas dc sink_margin_mv find sink_mv at=a_full_v
+meas dc mirror_margin_mv find mirror_mv at=a_full_v
+let u3_tail_margin_mv = tail_margin_mv
+if source_margin_mv < u3_tail_margin_mv
+  let u3_tail_margin_mv = source_margin_mv
 end
+if sink_margin_mv < u3_tail_margin_mv
+  let u3_tail_margin_mv = sink_margin_mv
+end
+if mirror_margin_mv < u3_tail_margin_mv
+  let u3_tail_margin_mv = mirror_margin_mv
+end
+
 let u3_a_zero_v = a_zero_v
 let u3_a_full_v = a_full_v
 let vref_v = $vref_dc
-print vref_v u3_a_zero_v u3_a_full_v is_max_ua u3_tail_margin_mv
+print vref_v a_balance_v u3_a_zero_v u3_a_full_v is_min_ua is_max_ua u3_gm0_us u3_gm20_us
+print tail_margin_mv source_margin_mv sink_margin_mv mirror_margin_mv u3_tail_margin_mv
 .endc
 .end

@@ -17,8 +17,9 @@ XCSH1 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH2 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH3 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH4 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* R_S 10 kOhm puts the loop zero below U1's crossover
-XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=21
+* R_S 6.7 kOhm: zero near the 0.8 MHz crossover at ff, 60 deg there. 10 kOhm left a
+* slow closed-loop pole under the zero and 2.9 us of settling at ss
+XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=14
 * C_Y 3 pF slows U1's hold loop under its mirror poles
 XCY y vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
@@ -40,23 +41,31 @@ XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 u1out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
-* U3 bias: 5 uA diode, two 22 uA tails 44/0.5 with Vdsat under 0.1 V for the 0.3 V left at ss
-XMB3 ib_gm ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* U3 bias: 5 uA diode, one 20 uA tail, wide at L 0.5 for 0.1 V above Vdsat at ss
+XMB3 ib_gm ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 XMB3PD ib_gm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3A sa ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=4 ad=8.7 as=10.9 pd=48 ps=55
-XMT3B sb ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=4 ad=8.7 as=10.9 pd=48 ps=55
+XMT3 tail3 ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
 
-* U3 pair degenerated: Is = 22 uA + (A - VREF)/(R_D + 2/gm), less the floor sink.
-* 80/1 lvt puts the sources at 1.28 V at ss and gives area against flicker noise.
-* R_D 8.5 kOhm with 2/gm of 6.5 kOhm sets Gm near 60 uS, tau C_SH/Gm 0.33 us
-XM3A vss a sa vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=12 as=14 pd=100 ps=110
-XM3B iout vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=12 as=14 pd=100 ps=110
-XRD sa sb vss sky130_fd_pr__res_high_po w=0.69 l=16
+* U3 pair, Is = 2 (I_B - I_A): 10 kOhm per side against 1/gm near 6 kOhm gives
+* Gm 85 to 115 uS over corners and the full 20 uA within 0.25 V of VREF.
+* 100/1 lvt sits at gm/ID 15 to 20. Bulk on vdd, because at ff the lvt VSG falls
+* to 0.2 V and the body effect keeps the drains 0.3 V above the NMOS diodes
+XR3A tail3 sa vss sky130_fd_pr__res_high_po w=0.69 l=20
+XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=20
+XM3A da3 a sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
+XM3B db3 vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
-* 3.5 uA floor sink, so Is reaches zero with A still 0.15 V above vss
-XMFP fd ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
-XMFD fd fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFS iout fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* U3 loads: 24/8 NMOS diodes for area against flicker noise, poles still near 6 to 10 MHz
+XMLA da3 da3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XMLB db3 db3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+* B side up to the PMOS source: regular PMOS, whose diode VSG is close to the output's
+* Vds at every corner, so the two paths balance within 5 mV of VREF
+XMMB gp3 db3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XMPM gp3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+
+* U3 outputs, B = 2: source from the VREF side, sink from the A side
+XMOP iout gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XMON iout da3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
 
 * clamps of A and the photodiode node until bias is good; 4/0.15 on P sinks 20 uA under 0.1 V
 XMCLA a clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -25,7 +25,8 @@ COMPONENTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps
 FEEDBACK = ("xrf1", "xrf2")
 U1 = ("xm1a", "xm1b", "xmn1", "xmn2", "xmn3", "xmn4", "xmp3", "xmp4",
       "xmt1", "xmb1", "xmb1pd", "xmt1n", "xmt1p")
-U3 = ("xm3a", "xm3b", "xmt3a", "xmt3b", "xmb3", "xmb3pd", "xrd", "xmfp", "xmfd", "xmfs")
+U3 = ("xm3a", "xm3b", "xmt3", "xmb3", "xmb3pd", "xr3a", "xr3b", "xmla", "xmlb", "xmmb", "xmpm",
+      "xmop", "xmon")
 BLOCKS = ("rf", "u2", "u1", "u3", "bias", "other")
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
