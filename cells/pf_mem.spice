@@ -17,7 +17,7 @@ XCSH1 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH2 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH3 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH4 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* R_S 6.7 kOhm: zero near the 0.8 MHz crossover at ff, 60 deg there. 10 kOhm left a
+* R_S 7.1 kOhm: zero near the 0.8 MHz crossover at ff, 60 deg there. 10 kOhm left a
 * slow closed-loop pole under the zero and 2.9 us of settling at ss
 XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=14
 * C_Y 3 pF slows U1's hold loop under its mirror poles

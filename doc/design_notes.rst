@@ -1,7 +1,7 @@
 Design failures and their fixes
 ===============================
 
-Each entry is a failure met while the first cut was built, with its cause and
+Each entry is a failure met while the circuit was built, with its cause and
 the fix that is now in the netlists or benches.
 
 False operating point of R_f
@@ -20,22 +20,30 @@ Memory loop sign
 
 The plan has A falling as the held current rises. With Y on U1's inverting
 input and C_SH from Y to A, that sign closes a positive loop. U1 is an
-inverting integrator, so the held current must rise with A. U3's output is
-taken from the device whose gate is at VREF, and it sources
-Is = 22 uA + (A - VREF)/(R_D + 2/gm). A covers 0 to 22 uA between about
-0.16 and 0.54 V at ff and 0.23 and 0.63 V at ss, which is inside the range
-the plan gave, only rising rather than falling. The ``u3sweep`` bench holds
-this range at every corner.
+inverting integrator, so the held current must rise with A. U3 is a symmetric
+OTA whose pair has A on one gate and VREF on the other. The VREF side is
+mirrored up to the PMOS source on iout and the A side straight to the NMOS
+sink, both with a ratio B of 2, so Is = 2 (I_VREF - I_A) and Is rises as A
+rises. The table gives the ``u3sweep`` figures with P held at VREF.
 
-Held current could not reach zero
----------------------------------
+======  =======  ===================  ====================  ==========
+Corner  VREF     A at Is = 0          A at Is = 22 uA       Full scale
+======  =======  ===================  ====================  ==========
+tt      0.508 V  0.507 V              0.723 V               37.0 uA
+ss      0.530 V  0.532 V              0.765 V               32.6 uA
+ff      0.471 V  0.469 V              0.668 V               39.8 uA
+======  =======  ===================  ====================  ==========
 
-In the dark the memory loop drove A onto vss, because the cut-off half of U3
-still passed 0.2 uA at tt with A at 20 mV. The servo of the hold benches then
-pulled Y below vss until T1 conducted, which is a real solution of the bench
-but not an operating point of the product. A 3.5 uA NMOS sink on iout, mirrored
-from U3's bias, moves the zero of the held current to A = 0.16 V at ff. The
-row ``transconductor_zero`` holds it above 0.15 V.
+Held current at zero
+--------------------
+
+The first cut's U3 was a split-tail pair whose cut-off half still passed
+0.2 uA at tt with A at 20 mV. In the dark the memory loop drove A onto vss,
+and the hold benches then found Y below vss with T1 conducting. A 3.5 uA
+floor sink on iout moved the zero to A = 0.16 V. The symmetric OTA needs no
+sink. It is balanced within 3 mV of VREF and sinks 31 uA or more below it, so
+the loop settles at zero light with A near VREF. The row
+``transconductor_zero`` still holds the zero above 0.15 V.
 
 Hold servo found a second solution
 ----------------------------------
@@ -75,8 +83,8 @@ Noise above the stretch row
 
 The first ``noise`` run gave 65.8 pA/rtHz at tt against the stretch row's
 5 pA/rtHz. The reference mirrors of pf_bias (4/2 um) put 68% of it into U3's
-tails, because the tail noise reaches the held current in full. Two attempts
-are recorded here.
+tails, because the tail noise reached the held current in full. Two attempts
+were made on that first U3.
 
 1. The reference diode and its NMOS mirrors were made 8 um long, which keeps
    them in strong inversion with lower gm and more area. The figure fell to
@@ -86,8 +94,65 @@ are recorded here.
    to the 0.5 um tails moved so far that U3 reached 55 uA and its zero moved
    to A = 0.03 V at ss, and the noise rose to 49 pA/rtHz. It was taken back.
 
-The rest is split between U1 (41%, mostly its NMOS mirrors, whose noise
-reaches the held current through U3's Gm) and U3 with its bias diode (40%).
-Larger mirrors in U1 lower its poles under the 10 MHz crossover of the hold
-loop, so a further step needs a slower hold loop or a filtered U3 bias with a
-fast start for the wake.
+The symmetric OTA rejects most of its tail noise, because the resistors and
+not the tail current set I_VREF - I_A. Its first sizing (12/1 NMOS loads and
+mirrors, 8/1 PMOS mirror) gave 110 pA/rtHz at tt, 73% of it the flicker noise
+of the VREF-side NMOS diode and mirror, which carry 15 uA at 20 uA of held
+current. The results of the sizes tried are in the table (tt, 20 uA held).
+
+=========================  ==========  ========  ===============  ============
+NMOS loads, PMOS mirror    Noise       U3 share  pm_memory at ff  settle_us at
+                           (pA/rtHz)             (deg)            ss (us)
+=========================  ==========  ========  ===============  ============
+12/1, 8/1                  110         87%       63               2.2
+12/4, 16/2                 56          46%       61               2.0
+24/8, 16/2                 48          26%       61               1.9
+=========================  ==========  ========  ===============  ============
+
+The 24/8 loads are in the netlist. Their poles sit near 6 MHz on the A side,
+and with R_S at 5.4 kOhm they took the memory loop to 53 deg at ff and the
+settling to 2.6 us at ss, which the R_S below won back. Larger loads were not
+tried. U1 now
+gives 71% of the noise (mostly its NMOS mirrors), more than in the first cut,
+because its noise reaches the held current through U3's Gm, which had to rise
+from 60 to about 100 uS for the settling row. A further step needs quieter
+mirrors in U1 or a filtered U3 bias with a fast start for the wake.
+
+Pair out of saturation at ff
+----------------------------
+
+With 3/2 NMOS loads and the pair's bulk on its tail, Gm at Is = 0 was 15 uS
+at ff and the zero sat 110 mV below VREF. At ff and 85 C the lvt pair needs
+only 0.15 V of VSG, so its sources sat at 0.78 V while the strong-inversion
+NMOS diodes held the drains at 0.7 V. The A-side device went into triode as
+soon as A fell, and U3 could sink only 1.7 uA. Wider loads in moderate
+inversion (12/1) mended it. The long loads that the noise needs have a higher
+VGS again, so the pair's bulk now goes to vdd. The body effect lifts the
+sources by about 0.2 V at ff but only 60 mV at ss, where the sources already
+sit at 1.3 V, and the drains keep 0.3 V at ff. The tail was widened to
+80/0.5 at the same time, and it keeps 100 mV above Vdsat at 22 uA at ss.
+
+Zero offset from the PMOS mirror
+--------------------------------
+
+An lvt PMOS mirror put the zero 35 mV below VREF at ff. Its diode needed
+0.4 V of VSG while the output saw 1.5 V, and the channel-length modulation of
+the 1 um devices added 2 uA to the source side. A regular PMOS mirror has its
+diode VSG near the output's Vds at every corner (1.2 against 1.5 V at ff, 1.3
+against 1.1 V at ss), and the zero is now within 3 mV of VREF. Its NMOS
+mirror still keeps 140 mV above Vdsat at ss.
+
+Settling set by R_S
+-------------------
+
+With U3's Gm near 100 uS the memory loop settled in 2.9 us at ss, with
+R_S at 10 kOhm and 84 deg of margin at ff. The second pole of the loop is
+U1's output transconductance against the photodiode and C_Y. A hand estimate
+puts it near 13 Mrad/s at ss, and with the zero of R_S and C_SH at 4.4 Mrad/s
+the closed loop keeps a pole near 2 Mrad/s (0.45 us) with a large residue.
+The tail of each step decayed with that time constant rather than with
+C_SH/Gm. R_S is now 7.1 kOhm, which gives 61 deg at ff and at ss settles the
+0 to 20 uA window in 1.1 us, the step after a hold in 1.9 us and the 20 to
+0 uA window in 2.0 us. The settling time is not monotonic in R_S, because
+the last crossing of the band moves between ringing cycles. Between 6.6 and
+8.3 kOhm it stayed under 2.5 us.
