@@ -3,7 +3,7 @@
 CONFIG := signoff/photofront.toml
 PYTHON ?= python3
 
-.PHONY: all rtl tables frontend unit test signoff pending crossings clean
+.PHONY: all rtl tables layout frontend unit test signoff pending crossings clean
 
 all: rtl
 
@@ -12,6 +12,10 @@ rtl: build/rtl/pf_seq.vvp
 
 build/rtl/pf_seq.vvp: rtl/pf_seq.sv benches/cosim/build.sh
 	benches/cosim/build.sh
+
+# drawn current memory, build/gds/pf_mem.gds
+layout:
+	$(PYTHON) layout/pf_mem.py
 
 # gm/ID tables from the kit's models
 tables:

@@ -62,10 +62,4 @@ XMFS iout fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMCLA a clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLP iout clamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-Cwu1out u1out vss 5f
-Cwsense sense vss 20f
-Cwiout iout vss 20f
-Cwa a vss 15f
-Cwvref vref vss 20f
 .ends pf_mem

@@ -1,0 +1,366 @@
+#!/usr/bin/env python3
+"""Layout of pf_mem: device rows on met2 tracks and met3 buses, MIM capacitors to the right."""
+import pathlib
+
+import gdstk
+
+# devices: drain gate source, total W, L, fingers drawn
+DEVICES = """
+MPDP   p     pdb    pd     vdd    1     0.15  1
+MPDN   n     pdb    pd     vss    0.5   0.15  1
+MCKP   p     clamp  bgood  vdd    1     0.15  1
+MCKN   n     clamp  bgood  vss    0.5   0.15  1
+MT1N   n     sense  s1     y      4     0.5   1
+MT1P   p     sense  s1b    y      2     0.5   1
+MB1    p     ib_int ib_int vdd    10    0.5   2
+MB1PD  p     ib_int pdb    vdd    1     0.15  1
+MT1    p     tail1  ib_int vdd    20    0.5   4
+M1A    plvt  d1     vref   tail1  60    0.5   6
+M1B    plvt  d2     y      tail1  60    0.5   6
+MN1    n     d1     d1     vss    4     1     2
+MN2    n     d2     d2     vss    4     1     2
+MN3    n     u1out  d1     vss    12    1     6
+MN4    n     d4     d2     vss    12    1     6
+MP3    p     d4     d4     vdd    30    0.5   8
+MP4    p     u1out  d4     vdd    30    0.5   8
+MB3    p     ib_gm  ib_gm  vdd    10    0.5   2
+MB3PD  p     ib_gm  pdb    vdd    1     0.15  1
+MT3A   p     sa     ib_gm  vdd    44    0.5   8
+MT3B   p     sb     ib_gm  vdd    44    0.5   8
+M3A    plvt  vss    a      sa     80    1     8
+M3B    plvt  iout   vref   sb     80    1     8
+MFP    p     fd     ib_gm  vdd    7     0.5   1
+MFD    n     fd     fd     vss    1     4     1
+MFS    n     iout   fd     vss    1     4     1
+MCLA   n     a      clamp  vss    1     0.15  1
+MCLP   n     iout   clamp  vss    4     0.15  1
+"""
+# res_high_po bars: ends, W, L
+RESISTORS = {"RS": ("ns", "a", 0.69, 21), "RD": ("sa", "sb", 0.69, 16)}
+# MIM plates: top, bottom, side
+CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vss", 38.5)}
+
+DEVICE = {}
+for line in DEVICES.split("\n"):
+    if line.strip():
+        name, kind, drain, gate, source, width, length, fingers = line.split()
+        DEVICE[name] = (kind, drain, gate, source, float(width), float(length), int(fingers))
+
+# rows from the bottom up, by well; "dummy" is a tied-off end finger
+NMOS_ROWS = [
+    {"islands": [["RS"], ["RD"]]},
+    {"islands": [["MFD", "MFS"]]},
+    {"islands": [["dummy", "MN3", "MN3", "MN1", "MN1", "MN3", "MN3", "MN3", "MN3",
+                  "MN4", "MN4", "MN4", "MN4", "MN2", "MN2", "MN4", "MN4", "dummy"]]},
+    {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
+    {"islands": [["MT1N"]], "shield": "vss", "right": True},
+]
+PMOS_ROWS = [
+    {"islands": [["MT1P"]], "shield": "vss", "right": True},
+    {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
+    {"islands": [["dummy", "MT1", "MT1", "MB1", "MB1", "MT1", "MT1", "dummy"]]},
+    {"islands": [["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
+    {"islands": [["dummy"] + [m for unit in "ABBABAAB" for m in ("MP3",) * 2 * (unit == "A") + ("MP4",) * 2 * (unit == "B")]
+                 + ["dummy"]]},
+    {"islands": [["dummy", "MB3", "MB3", "dummy"], ["MFP"],
+                 ["dummy"] + [m for unit in "ABBAABBA" for m in ("MT3A" if unit == "A" else "MT3B",) * 2] + ["dummy"]]},
+    {"islands": [["dummy", "M3A", "M3A"], ["M3B"] * 4, ["M3A"] * 4, ["M3B"] * 4, ["M3A", "M3A", "dummy"]]},
+]
+# left buses, in order from the edge; y and ns run on the right, next to the capacitors
+LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm tail1 vref d1 d2 d4 u1out a iout sa sb fd".split()
+PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a".split()
+
+# GDS layers
+NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+NSDM, PSDM, LVTN, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+SD = 0.5        # source/drain contact column
+TRACK = 0.7     # met2 track pitch
+BUS = 0.8       # met3 bus pitch
+GAP = 1.5       # between islands
+
+cell = gdstk.Cell("pf_mem")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def column(layer, x, y0, y1, size, pitch):
+    """Cuts of one size, evenly spread along y0..y1."""
+    count = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    start = (y0 + y1 - (count - 1) * pitch) / 2
+    for k in range(count):
+        square(layer, x, start + k * pitch, size / 2)
+
+
+def chain(names):
+    """Diffusion nets along an island whose fingers share their ends."""
+    for first in (1, 3):
+        nets = [DEVICE[names[0]][first]]
+        for name in names:
+            drain, source = DEVICE[name][1], DEVICE[name][3]
+            if nets[-1] not in (drain, source):
+                break
+            nets.append(source if nets[-1] == drain else drain)
+        else:
+            return nets
+    raise ValueError(f"the fingers {names} share no diffusion")
+
+
+# MOS island: fingers in one diffusion, gates contacted below it
+def island(x, y, names):
+    core = [name for name in names if name != "dummy"]
+    kind, _, _, _, width, length, fingers = DEVICE[core[0]]
+    w = width / fingers
+    assert all(abs(DEVICE[name][4] / DEVICE[name][6] - w) < 1e-6 and DEVICE[name][5] == length for name in core)
+    nets = chain(core)
+    nets = [nets[0]] * (names[0] == "dummy") + nets + [nets[-1]] * (names[-1] == "dummy")
+    pitch, n = length + SD, len(names)
+    x1 = x + SD * (n + 1) + length * n
+    rect(DIFF, x, y, x1, y + w)
+    rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+    if kind == "plvt":
+        rect(LVTN, x - 0.18, y - 0.18, x1 + 0.18, y + w + 0.18)
+    strips = []
+    top = y + 0.14 + 0.17 + 0.34 * int((w - 0.14 - 0.12 - 0.17) / 0.34 + 1e-9)
+    tied = {j for j, end in ((0, names[0]), (n, names[-1])) if end == "dummy"}
+    for j, net in enumerate(nets):
+        xc = x + SD / 2 + j * pitch
+        column(LICON, xc, y + 0.14, top, 0.17, 0.34)
+        low = y - 0.49 if j in tied or (j and names[j - 1] == "dummy") or (j < n and names[j] == "dummy") else y + 0.06
+        rect(LI, xc - 0.085, low, xc + 0.085, top + 0.08)
+        if j not in tied:
+            column(MCON, xc, y + 0.1, top + 0.05, 0.17, 0.36)
+            strips.append(("up", net, xc, y + 0.06))
+    rect(NPC, x + SD + length / 2 - 0.185, y - 0.51, x1 - SD - length / 2 + 0.185, y - 0.14)
+    for i, name in enumerate(names):
+        gx = x + SD + i * pitch
+        gc = gx + length / 2
+        rect(POLY, gx, y - 0.49, gx + length, y + w + 0.13)
+        if length < 0.27:
+            rect(POLY, gc - 0.135, y - 0.49, gc + 0.135, y - 0.16)
+        square(LICON, gc, y - 0.325, 0.085)
+        if name == "dummy":
+            rect(LI, gc - pitch / 2 - 0.085, y - 0.49, gc + pitch / 2 + 0.085, y - 0.16)
+        else:
+            rect(LI, gc - 0.085, y - 0.49, gc + 0.085, y - 0.16)
+            square(MCON, gc, y - 0.325, 0.085)
+            strips.append(("down", DEVICE[name][2], gc, y - 0.18))
+    return x1, strips
+
+
+# res_high_po bar along x, heads contacted by slots
+def resistor(x, y, name):
+    left, right, w, length = RESISTORS[name]
+    yc = y + w / 2
+    x0, x1 = x + 2.28, x + 2.28 + length
+    rect(POLY, x0 - 2.08, yc - w / 2, x1 + 2.08, yc + w / 2)
+    rect(POLYRES, x0, yc - w / 2, x1, yc + w / 2)
+    rect(RPM, x0 - 2.28, yc - w / 2 - 0.29, x1 + 2.28, yc + w / 2 + 0.29)
+    rect(PSDM, x0 - 2.19, yc - w / 2 - 0.11, x1 + 2.19, yc + w / 2 + 0.11)
+    rect(NPC, x0 - 2.175, yc - w / 2 - 0.095, x1 + 2.175, yc + w / 2 + 0.095)
+    strips = []
+    for net, end, sign in ((left, x0, -1), (right, x1, 1)):
+        rect(LICON, min(end, end + 2.0 * sign), yc - 0.095, max(end, end + 2.0 * sign), yc + 0.095)
+        rect(LI, min(end - 0.08 * sign, end + 2.08 * sign), yc - w / 2, max(end - 0.08 * sign, end + 2.08 * sign), yc + w / 2)
+        for k in range(6):
+            for dy in (-0.18, 0.18):
+                square(MCON, end + sign * (0.095 + 0.36 * k), yc + dy, 0.085)
+        rect(MET1, min(end - 0.055 * sign, end + 2.05 * sign), yc - 0.295, max(end - 0.055 * sign, end + 2.05 * sign), yc + 0.295)
+        strips.append(("up", net, end + sign * 1.0, yc))
+    return x1 + 2.28, strips
+
+
+def ring(x0, y0, x1, y1, kind):
+    """Tap ring with its implant, li and met1 frame."""
+    implant = NSDM if kind == "n" else PSDM
+    for layer, grow, width in ((TAP, 0, 0.41), (implant, 0.125, 0.66), (LI, -0.04, 0.33), (MET1, -0.04, 0.33)):
+        a0, b0, a1, b1 = x0 - grow, y0 - grow, x1 + grow, y1 + grow
+        rect(layer, a0, b0, a1, b0 + width)
+        rect(layer, a0, b1 - width, a1, b1)
+        rect(layer, a0, b0, a0 + width, b1)
+        rect(layer, a1 - width, b0, a1, b1)
+    for layer in (LICON, MCON):
+        column(layer, x0 + 0.205, y0 + 0.6, y1 - 0.6, 0.17, 0.5)
+        column(layer, x1 - 0.205, y0 + 0.6, y1 - 0.6, 0.17, 0.5)
+        for k in range(int((x1 - x0 - 1.37) / 0.5) + 1):
+            square(layer, x0 + 0.685 + 0.5 * k, y0 + 0.205, 0.085)
+            square(layer, x0 + 0.685 + 0.5 * k, y1 - 0.205, 0.085)
+
+
+bus_x = {net: 0.6 + BUS * k for k, net in enumerate(LEFT_BUSES)}
+bus_y = {}
+
+
+def via12(x, y):
+    square(VIA1, x, y, 0.075)
+
+
+def via23(x, y):
+    square(VIA2, x, y, 0.1)
+    rect(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def track(net, y, strips, side, span=()):
+    """A met2 track on y, joined to the strips of its net on that side of the row and to the net's bus."""
+    strips = [strip for strip in strips if strip[0] == side and strip[1] == net]
+    xs = [xc for _, _, xc, _ in strips] + list(span)
+    for _, _, xc, end in strips:
+        low, high = sorted((end, y + (0.2 if side == "up" else -0.2)))
+        rect(MET1, xc - 0.145, low, xc + 0.145, high)
+        via12(xc, y)
+    bx = bus_x[net]
+    rect(MET2, min(xs + [bx]) - 0.2, y - 0.15, max(xs + [bx]) + 0.2, y + 0.15)
+    via23(bx, y)
+    bus_y.setdefault(net, []).append(y)
+
+
+def outline(names):
+    """Width, height and the nets on the tracks above and below one island."""
+    if names[0] in RESISTORS:
+        left, right, w, length = RESISTORS[names[0]]
+        return length + 4.56, w, [left, right], []
+    core = [name for name in names if name != "dummy"]
+    _, _, _, _, width, length, fingers = DEVICE[core[0]]
+    nets = chain(core)
+    return SD * (len(names) + 1) + length * len(names), width / fingers, nets, [DEVICE[name][2] for name in core]
+
+
+def strap(x0, x1, y, kind):
+    """Tap strip across a group between two rows, joined to the ring at both ends."""
+    rect(TAP, x0, y - 0.205, x1, y + 0.205)
+    rect(NSDM if kind == "n" else PSDM, x0, y - 0.33, x1, y + 0.33)
+    rect(LI, x0, y - 0.165, x1, y + 0.165)
+    rect(MET1, x0, y - 0.165, x1, y + 0.165)
+    for k in range(int((x1 - x0 - 1.2) / 0.5) + 1):
+        square(LICON, x0 + 0.6 + 0.5 * k, y, 0.085)
+        square(MCON, x0 + 0.6 + 0.5 * k, y, 0.085)
+
+
+def rows(specs, x0, y, width, ring_x, kind):
+    """Stack rows from y upwards inside x0..x0+width, with tap strips between them; return the top."""
+    for number, spec in enumerate(specs):
+        shapes = [outline(names) for names in spec["islands"]]
+        above = list(dict.fromkeys(net for shape in shapes for net in shape[2]))
+        below = list(dict.fromkeys(([spec["shield"]] if "shield" in spec else []) + [n for s in shapes for n in s[3]]))
+        base = y + (1.0 + TRACK * (len(below) - 1) + 0.35 if below else 0.6)
+        if number:
+            strap(*ring_x, y - 0.45, kind)
+        used = sum(shape[0] for shape in shapes) + GAP * (len(shapes) - 1)
+        x = start = x0 + (width - used if spec.get("right") else 0)
+        strips = []
+        for names, shape in zip(spec["islands"], shapes):
+            strips += (resistor(x, base, names[0]) if names[0] in RESISTORS else island(x, base, names))[1]
+            x += shape[0] + GAP
+        for k, net in enumerate(below):
+            track(net, base - 1.0 - TRACK * k, strips, "down", (start, x - GAP) if net == spec.get("shield") else ())
+        top = base + max(shape[1] for shape in shapes)
+        for k, net in enumerate(above):
+            track(net, top + 0.6 + TRACK * k, strips, "up")
+        y = top + 0.6 + TRACK * (len(above) - 1) + 0.35 + 0.9
+    return y
+
+
+def width_of(specs):
+    return max(sum(outline(names)[0] for names in spec["islands"]) + GAP * (len(spec["islands"]) - 1) for spec in specs)
+
+
+def mim(x, y, side, vias=10):
+    """One plate: capm on met3 with a via3 block and a met4 pad in its middle; return the middle."""
+    rect(CAPM, x, y, x + side, y + side)
+    middle = (x + side / 2, y + side / 2)
+    for i in range(vias):
+        for j in range(vias):
+            square(VIA3, middle[0] + 0.4 * (i - (vias - 1) / 2), middle[1] + 0.4 * (j - (vias - 1) / 2), 0.1)
+    square(MET4, *middle, 0.2 * vias + 0.2)
+    return middle
+
+
+def label(layer, net, x, y):
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+# groups: NMOS in a substrate ring, PMOS in an n-well ring
+left = 0.6 + BUS * len(LEFT_BUSES) + 1.0
+inner = max(width_of(NMOS_ROWS), width_of(PMOS_ROWS))
+rows_x = left + 1.4
+right = rows_x + inner + 1.4
+cap_x = right + 6.0
+bus_x["y"] = cap_x - 2.5
+bus_x["ns"] = cap_x + 2.0
+
+n_top = rows(NMOS_ROWS, rows_x, 1.4, inner, (left, right), "p") + 0.5
+ring(left, 0, right, n_top, "p")
+p_bottom = n_top + 2.5
+p_top = rows(PMOS_ROWS, rows_x, p_bottom + 1.4, inner, (left, right), "n") + 0.5
+ring(left, p_bottom, right, p_top, "n")
+rect(NWELL, left - 0.2, p_bottom - 0.2, right + 0.2, p_top + 0.2)
+
+for net, y in (("vss", 0.205), ("vdd", p_bottom + 0.205)):
+    via12(left + 0.205, y)
+    rect(MET2, bus_x[net] - 0.2, y - 0.15, left + 0.4, y + 0.15)
+    via23(bus_x[net], y)
+    bus_y[net].append(y)
+
+def join(net, layer, target, start=None):
+    """An L from the end of a net's bus to a plate's middle: met4 to a top plate, met3 into a bottom plate."""
+    x0, y0 = start or (bus_x[net], max(bus_y[net]))
+    x1, y1 = target
+    if layer == MET4:
+        square(VIA3, x0, y0, 0.1)
+    rect(layer, min(x0, x1) - 0.5, y0 - 0.5, max(x0, x1) + 0.5, y0 + 0.5)
+    rect(layer, x1 - 0.5, min(y0, y1) - 0.5, x1 + 0.5, max(y0, y1) + 0.5)
+
+
+# Magic counts met4 over a plate as met4-met3 overlap, so the top plates are joined
+# by narrow met4 straps between their middles, never by met4 over the whole plate.
+top, bottom, side = CAPS["CSH"]
+gap = 2.0
+csh_y = max(bus_y["ns"]) + 3.5
+bus_y["ns"].append(csh_y - 2.5)
+span = 2 * side + gap
+rect(MET3, cap_x - 0.5, csh_y - 0.5, cap_x + span + 0.5, csh_y + span + 0.5)
+middles = [mim(cap_x + i * (side + gap), csh_y + j * (side + gap), side) for j in range(2) for i in range(2)]
+for (x0, y0), (x1, y1) in ((middles[0], middles[1]), (middles[2], middles[3]), (middles[0], middles[2])):
+    rect(MET4, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+assert csh_y < max(bus_y["y"]) < csh_y + span
+join(top, MET4, middles[0])
+join(bottom, MET3, middles[0])
+
+# C_Y above, its bottom plate on vss by a met2 line over the PMOS ring
+top, bottom, side = CAPS["CY"]
+cy_x, cy_y = middles[0][0] - side / 2, csh_y + span + 0.5 + 2.0 + 0.5
+rect(MET3, cy_x - 2.5, cy_y - 0.5, cy_x + side + 0.5, cy_y + side + 0.5)
+middle = mim(cy_x, cy_y, side)
+bus_y[top].append(middle[1])
+join(top, MET4, middle)
+tab = max(p_top + 1.5, cy_y + 0.5)
+assert tab < cy_y + side
+square(VIA2, cy_x - 1.5, tab, 0.1)
+rect(MET2, bus_x[bottom] - 0.2, tab - 0.15, cy_x - 1.2, tab + 0.15)
+via23(bus_x[bottom], tab)
+bus_y[bottom].append(tab)
+
+# buses and port labels
+for net, ys in bus_y.items():
+    x = bus_x[net]
+    rect(MET3, x - 0.2, min(ys) - 0.3, x + 0.2, max(ys) + 0.3)
+    if net in PORTS:
+        label(MET3, net, x, min(ys))
+
+out = pathlib.Path("build/gds/pf_mem.gds")
+out.parent.mkdir(parents=True, exist_ok=True)
+library = gdstk.Library(unit=1e-6, precision=5e-9)
+library.add(cell)
+library.write_gds(out)
