@@ -23,20 +23,22 @@ MN3    n     u1out  d1     vss    12    1     6
 MN4    n     d4     d2     vss    12    1     6
 MP3    p     d4     d4     vdd    30    0.5   8
 MP4    p     u1out  d4     vdd    30    0.5   8
-MB3    p     ib_gm  ib_gm  vdd    10    0.5   2
+MB3    p     ib_gm  ib_gm  vdd    20    0.5   4
 MB3PD  p     ib_gm  pdb    vdd    1     0.15  1
-MT3A   p     sa     ib_gm  vdd    44    0.5   8
-MT3B   p     sb     ib_gm  vdd    44    0.5   8
-M3A    plvt  vss    a      sa     80    1     8
-M3B    plvt  iout   vref   sb     80    1     8
-MFP    p     fd     ib_gm  vdd    7     0.5   1
-MFD    n     fd     fd     vss    1     4     1
-MFS    n     iout   fd     vss    1     4     1
+MT3    p     tail3  ib_gm  vdd    80    0.5   16
+M3A    plvt  da3    a      sa     100   1     8
+M3B    plvt  db3    vref   sb     100   1     8
+MLA    n     da3    da3    vss    24    8     2
+MLB    n     db3    db3    vss    24    8     2
+MMB    n     gp3    db3    vss    24    8     2
+MON    n     iout   da3    vss    48    8     4
+MPM    p     gp3    gp3    vdd    16    2     2
+MOP    p     iout   gp3    vdd    32    2     4
 MCLA   n     a      clamp  vss    1     0.15  1
 MCLP   n     iout   clamp  vss    4     0.15  1
 """
 # res_high_po bars: ends, W, L
-RESISTORS = {"RS": ("ns", "a", 0.69, 21), "RD": ("sa", "sb", 0.69, 16)}
+RESISTORS = {"RS": ("ns", "a", 0.69, 14), "R3A": ("tail3", "sa", 0.69, 20), "R3B": ("tail3", "sb", 0.69, 20)}
 # MIM plates: top, bottom, side
 CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vss", 38.5)}
 
@@ -47,27 +49,31 @@ for line in DEVICES.split("\n"):
         DEVICE[name] = (kind, drain, gate, source, float(width), float(length), int(fingers))
 
 # rows from the bottom up, by well; "dummy" is a tied-off end finger
+def units(pattern, **devices):
+    """Fingers of an interdigitated array, two to a unit: units("ABBA", A="M1", B="M2")."""
+    return [devices[unit] for unit in pattern for _ in range(2)]
+
+
 NMOS_ROWS = [
-    {"islands": [["RS"], ["RD"]]},
-    {"islands": [["MFD", "MFS"]]},
-    {"islands": [["dummy", "MN3", "MN3", "MN1", "MN1", "MN3", "MN3", "MN3", "MN3",
-                  "MN4", "MN4", "MN4", "MN4", "MN2", "MN2", "MN4", "MN4", "dummy"]]},
+    {"islands": [["RS"], ["R3A"], ["R3B"]]},
+    {"islands": [["dummy"] + units("ABAA", A="MN3", B="MN1") + units("CCDC", C="MN4", D="MN2") + ["dummy"],
+                 ["dummy", "MMB", "MLB", "MLB", "MMB", "dummy"]]},
+    {"islands": [["dummy"] + units("ABA", A="MON", B="MLA") + ["dummy"]]},
     {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
     {"islands": [["MT1N"]], "shield": "vss", "right": True},
 ]
 PMOS_ROWS = [
     {"islands": [["MT1P"]], "shield": "vss", "right": True},
     {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
-    {"islands": [["dummy", "MT1", "MT1", "MB1", "MB1", "MT1", "MT1", "dummy"]]},
-    {"islands": [["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
-    {"islands": [["dummy"] + [m for unit in "ABBABAAB" for m in ("MP3",) * 2 * (unit == "A") + ("MP4",) * 2 * (unit == "B")]
-                 + ["dummy"]]},
-    {"islands": [["dummy", "MB3", "MB3", "dummy"], ["MFP"],
-                 ["dummy"] + [m for unit in "ABBAABBA" for m in ("MT3A" if unit == "A" else "MT3B",) * 2] + ["dummy"]]},
-    {"islands": [["dummy", "M3A", "M3A"], ["M3B"] * 4, ["M3A"] * 4, ["M3B"] * 4, ["M3A", "M3A", "dummy"]]},
+    {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
+                 ["dummy"] + units("AABAAAABAA", A="MT3", B="MB3") + ["dummy"]]},
+    {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
+                 ["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"]]},
+    {"islands": [["dummy", "M3A", "M3A"], ["M3B"] * 4, ["M3A"] * 4, ["M3B"] * 4, ["M3A", "M3A", "dummy"],
+                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
 ]
 # left buses, in order from the edge; y and ns run on the right, next to the capacitors
-LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm tail1 vref d1 d2 d4 u1out a iout sa sb fd".split()
+LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm tail1 vref d1 d2 d4 u1out a iout tail3 sa sb da3 db3 gp3".split()
 PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a".split()
 
 # GDS layers
@@ -291,27 +297,29 @@ def label(layer, net, x, y):
     cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-# groups: NMOS in a substrate ring, PMOS in an n-well ring
+# groups from the bottom up: NMOS in a substrate ring, PMOS in n-well rings tied to their body
+GROUPS = [("p", "vss", NMOS_ROWS), ("n", "vdd", PMOS_ROWS)]
 left = 0.6 + BUS * len(LEFT_BUSES) + 1.0
-inner = max(width_of(NMOS_ROWS), width_of(PMOS_ROWS))
+inner = max(width_of(specs) for _, _, specs in GROUPS)
 rows_x = left + 1.4
 right = rows_x + inner + 1.4
 cap_x = right + 6.0
 bus_x["y"] = cap_x - 2.5
 bus_x["ns"] = cap_x + 2.0
 
-n_top = rows(NMOS_ROWS, rows_x, 1.4, inner, (left, right), "p") + 0.5
-ring(left, 0, right, n_top, "p")
-p_bottom = n_top + 2.5
-p_top = rows(PMOS_ROWS, rows_x, p_bottom + 1.4, inner, (left, right), "n") + 0.5
-ring(left, p_bottom, right, p_top, "n")
-rect(NWELL, left - 0.2, p_bottom - 0.2, right + 0.2, p_top + 0.2)
+bottom = 0
+for kind, body, specs in GROUPS:
+    top = rows(specs, rows_x, bottom + 1.4, inner, (left, right), kind) + 0.5
+    ring(left, bottom, right, top, kind)
+    if kind == "n":
+        rect(NWELL, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
+    via12(left + 0.205, bottom + 0.205)
+    rect(MET2, bus_x[body] - 0.2, bottom + 0.055, left + 0.4, bottom + 0.355)
+    via23(bus_x[body], bottom + 0.205)
+    bus_y[body].append(bottom + 0.205)
+    bottom = top + 2.5
+p_top = top
 
-for net, y in (("vss", 0.205), ("vdd", p_bottom + 0.205)):
-    via12(left + 0.205, y)
-    rect(MET2, bus_x[net] - 0.2, y - 0.15, left + 0.4, y + 0.15)
-    via23(bus_x[net], y)
-    bus_y[net].append(y)
 
 def join(net, layer, target, start=None):
     """An L from the end of a net's bus to a plate's middle: met4 to a top plate, met3 into a bottom plate."""
@@ -334,9 +342,10 @@ rect(MET3, cap_x - 0.5, csh_y - 0.5, cap_x + span + 0.5, csh_y + span + 0.5)
 middles = [mim(cap_x + i * (side + gap), csh_y + j * (side + gap), side) for j in range(2) for i in range(2)]
 for (x0, y0), (x1, y1) in ((middles[0], middles[1]), (middles[2], middles[3]), (middles[0], middles[2])):
     rect(MET4, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-assert csh_y < max(bus_y["y"]) < csh_y + span
-join(top, MET4, middles[0])
-join(bottom, MET3, middles[0])
+ends = {"y": (bus_x["y"], min(max(bus_y["y"]), csh_y + span - 5)), "ns": (bus_x["ns"], csh_y - 2.5)}
+assert min(bus_y["y"]) < ends["y"][1]
+join(top, MET4, middles[0], ends[top])
+join(bottom, MET3, middles[0], ends[bottom])
 
 # C_Y above, its bottom plate on vss by a met2 line over the PMOS ring
 top, bottom, side = CAPS["CY"]
