@@ -4,7 +4,7 @@ import pathlib
 
 import gdstk
 
-# devices: drain gate source, total W, L, fingers drawn
+# devices: type, drain gate source, total W, L, fingers drawn
 DEVICES = """
 MPDP   p     pdb    pd     vdd    1     0.15  1
 MPDN   n     pdb    pd     vss    0.5   0.15  1
@@ -293,6 +293,16 @@ def mim(x, y, side, vias=10):
     return middle
 
 
+def join(net, layer, target, start=None):
+    """An L from the end of a net's bus to a plate's middle: met4 to a top plate, met3 into a bottom plate."""
+    x0, y0 = start or (bus_x[net], max(bus_y[net]))
+    x1, y1 = target
+    if layer == MET4:
+        square(VIA3, x0, y0, 0.1)
+    rect(layer, min(x0, x1) - 0.5, y0 - 0.5, max(x0, x1) + 0.5, y0 + 0.5)
+    rect(layer, x1 - 0.5, min(y0, y1) - 0.5, x1 + 0.5, max(y0, y1) + 0.5)
+
+
 def label(layer, net, x, y):
     cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
@@ -307,33 +317,21 @@ cap_x = right + 6.0
 bus_x["y"] = cap_x - 2.5
 bus_x["ns"] = cap_x + 2.0
 
-bottom = 0
+floor = 0
 for kind, body, specs in GROUPS:
-    top = rows(specs, rows_x, bottom + 1.4, inner, (left, right), kind) + 0.5
-    ring(left, bottom, right, top, kind)
+    ceiling = rows(specs, rows_x, floor + 1.4, inner, (left, right), kind) + 0.5
+    ring(left, floor, right, ceiling, kind)
     if kind == "n":
-        rect(NWELL, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
-    via12(left + 0.205, bottom + 0.205)
-    rect(MET2, bus_x[body] - 0.2, bottom + 0.055, left + 0.4, bottom + 0.355)
-    via23(bus_x[body], bottom + 0.205)
-    bus_y[body].append(bottom + 0.205)
-    bottom = top + 2.5
-p_top = top
-
-
-def join(net, layer, target, start=None):
-    """An L from the end of a net's bus to a plate's middle: met4 to a top plate, met3 into a bottom plate."""
-    x0, y0 = start or (bus_x[net], max(bus_y[net]))
-    x1, y1 = target
-    if layer == MET4:
-        square(VIA3, x0, y0, 0.1)
-    rect(layer, min(x0, x1) - 0.5, y0 - 0.5, max(x0, x1) + 0.5, y0 + 0.5)
-    rect(layer, x1 - 0.5, min(y0, y1) - 0.5, x1 + 0.5, max(y0, y1) + 0.5)
-
+        rect(NWELL, left - 0.2, floor - 0.2, right + 0.2, ceiling + 0.2)
+    via12(left + 0.205, floor + 0.205)
+    rect(MET2, bus_x[body] - 0.2, floor + 0.055, left + 0.4, floor + 0.355)
+    via23(bus_x[body], floor + 0.205)
+    bus_y[body].append(floor + 0.205)
+    floor = ceiling + 2.5
 
 # Magic counts met4 over a plate as met4-met3 overlap, so the top plates are joined
 # by narrow met4 straps between their middles, never by met4 over the whole plate.
-top, bottom, side = CAPS["CSH"]
+upper, lower, side = CAPS["CSH"]
 gap = 2.0
 csh_y = max(bus_y["ns"]) + 3.5
 bus_y["ns"].append(csh_y - 2.5)
@@ -344,22 +342,22 @@ for (x0, y0), (x1, y1) in ((middles[0], middles[1]), (middles[2], middles[3]), (
     rect(MET4, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
 ends = {"y": (bus_x["y"], min(max(bus_y["y"]), csh_y + span - 5)), "ns": (bus_x["ns"], csh_y - 2.5)}
 assert min(bus_y["y"]) < ends["y"][1]
-join(top, MET4, middles[0], ends[top])
-join(bottom, MET3, middles[0], ends[bottom])
+join(upper, MET4, middles[0], ends[upper])
+join(lower, MET3, middles[0], ends[lower])
 
 # C_Y above, its bottom plate on vss by a met2 line over the PMOS ring
-top, bottom, side = CAPS["CY"]
+upper, lower, side = CAPS["CY"]
 cy_x, cy_y = middles[0][0] - side / 2, csh_y + span + 0.5 + 2.0 + 0.5
 rect(MET3, cy_x - 2.5, cy_y - 0.5, cy_x + side + 0.5, cy_y + side + 0.5)
 middle = mim(cy_x, cy_y, side)
-bus_y[top].append(middle[1])
-join(top, MET4, middle)
-tab = max(p_top + 1.5, cy_y + 0.5)
+bus_y[upper].append(middle[1])
+join(upper, MET4, middle)
+tab = max(ceiling + 1.5, cy_y + 0.5)
 assert tab < cy_y + side
 square(VIA2, cy_x - 1.5, tab, 0.1)
-rect(MET2, bus_x[bottom] - 0.2, tab - 0.15, cy_x - 1.2, tab + 0.15)
-via23(bus_x[bottom], tab)
-bus_y[bottom].append(tab)
+rect(MET2, bus_x[lower] - 0.2, tab - 0.15, cy_x - 1.2, tab + 0.15)
+via23(bus_x[lower], tab)
+bus_y[lower].append(tab)
 
 # buses and port labels
 for net, ys in bus_y.items():
