@@ -396,3 +396,70 @@ def test_real_run_without_components(tmp_path, run):
     assert len(kept) < len(lines) / 5
     write_run(tmp_path, kept, (folder / "run.log").read_text().splitlines())
     assert measure_ok(tmp_path) == measure_ok(folder)
+
+
+
+# Extracted core: pf_mem's devices renumbered, blocks taken from their nets
+
+PINS = {"u1": "d1 vref tail1 vdd", "u3": "da3 a sa vdd"}
+
+
+def extracted_run(folder, shares=U1_DOMINANT, drop_netlist_device=False, drop_noise_device=False):
+    powers = device_powers(shares)
+    renamed = {}
+    cells = ["* pf_mem, extracted", ".subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a"]
+    for device, power in powers.items():
+        parts = device.split(".")
+        if len(parts) < 3 or parts[1] != "xmem":
+            renamed[device] = power
+            continue
+        if not parts[2].startswith("x"):
+            # an ideal element (r.xmem.rs) has no place in a drawn core
+            continue
+        block = "u1" if any(device == name for name, _ in DEVICES["u1"]) else "u3"
+        name = f"x{len(cells) - 2}"
+        if parts[0] == "r":
+            pins, model = " ".join(PINS[block].split()[:3]), "sky130_fd_pr__res_high_po_0p69"
+        else:
+            pins, model = PINS[block], "sky130_fd_pr__nfet_01v8"
+        cells.append(f"{name.upper()} {pins} {model} w=1 l=1")
+        renamed[".".join([parts[0], parts[1], name] + parts[3:])] = power
+    cells += ["C0 y vss 1e-15", ".ends pf_mem"]
+    if drop_netlist_device:
+        cells.pop(2)
+    if drop_noise_device:
+        for name in [name for name in renamed if ".xmem.x0." in name]:
+            renamed.pop(name)
+    folder = write_run(folder, totals_lines(renamed), log_lines(spot_pa(renamed)))
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("shares, heavy, light", [(U1_DOMINANT, "u1", "u3"), (U3_DOMINANT, "u3", "u1")],
+                         ids=["u1_dominant", "u3_dominant"])
+def test_extracted_core_shares(tmp_path, shares, heavy, light):
+    # r.xmem.rs (1 of U3's 23 weights) is dropped, so U3 loses a little and
+    # every other share rises in proportion
+    figures = measure_ok(extracted_run(tmp_path, shares))
+    u3_weights = sum(weight for _, weight in DEVICES["u3"])
+    kept = 1 - shares["u3"] / 100 * (1 / u3_weights)
+    u3 = shares["u3"] * (1 - 1 / u3_weights) / kept
+    u1 = shares["u1"] / kept
+    assert figures["share_u3_pct"] == pytest.approx(u3, rel=1e-3)
+    assert figures["share_u1_pct"] == pytest.approx(u1, rel=1e-3)
+    assert figures[f"share_{heavy}_pct"] > 2 * figures[f"share_{light}_pct"]
+    assert block_sum(figures) == pytest.approx(100.0, abs=1e-4)
+
+
+def test_extracted_device_missing_from_netlist_fails(tmp_path):
+    assert_fails(extracted_run(tmp_path, drop_netlist_device=True), r"is not a device of the extracted pf_mem")
+
+
+def test_extracted_device_without_noise_fails(tmp_path):
+    assert_fails(extracted_run(tmp_path, drop_noise_device=True), r"no noise entry for xmem\.x0")
+
+
+def test_netlist_without_memory_fails(tmp_path):
+    folder = extracted_run(tmp_path)
+    (folder / "cells.spice").write_text(".subckt pf_tia vdd vss\n.ends pf_tia\n")
+    assert_fails(folder, r"holds no pf_mem")

@@ -29,6 +29,11 @@ U3 = ("xm3a", "xm3b", "xmt3", "xmb3", "xmb3pd", "xr3a", "xr3b", "xmla", "xmlb", 
       "xmop", "xmon")
 BLOCKS = ("rf", "u2", "u1", "u3", "bias", "other")
 
+# Nets of U1 and U3 inside pf_mem, for an extracted core whose devices are renumbered
+U1_NETS = frozenset({"tail1", "d1", "d2", "d4", "u1out", "ib_int", "y"})
+U3_NETS = frozenset({"tail3", "sa", "sb", "da3", "db3", "gp3", "ib_gm"})
+NOISY_MODELS = ("fet", "res_")
+
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_A_NUMBER = ("nan", "inf", "infinity")
 ENTRY = re.compile(r"\s*(\S+)\s*=\s*(\S+)\s*")
@@ -131,7 +136,51 @@ def device_totals(entries):
     return devices
 
 
-def block_of(device):
+def extracted_blocks(path):
+    """Block of each pf_mem device by the nets it touches, or None for the schematic."""
+    lines = []
+    inside = False
+    for line in read_text(path).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "pf_mem"
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    if not lines:
+        raise MeasureError(f"{path} holds no pf_mem")
+
+    blocks = {}
+    noisy = set()
+    for line in lines:
+        words = line.lower().split()
+        if not words[0].startswith("x"):
+            continue
+        fields = [word for word in words[1:] if "=" not in word]
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: cannot read the pins of {words[0]}")
+        nets, model = set(fields[:-1]), fields[-1]
+        # U3 first, since its tail and loads also touch vdd and vss; T1 and
+        # U1's bias go with U1, the clamps and inverters with U3 as on the schematic
+        blocks[words[0]] = "u3" if nets & U3_NETS else "u1" if nets & U1_NETS else "u3"
+        if any(kind in model for kind in NOISY_MODELS):
+            noisy.add(words[0])
+    if any(name in blocks for name in U1 + U3):
+        return None
+    return blocks, noisy
+
+
+def block_of(device, memory=None):
     # Flattened names are the device letter, the instance path and the
     # element, as in m.xmem.xm1a.msky130_fd_pr__pfet_01v8_lvt. The deck may
     # wrap the blocks in a bench copy of the top (m.xfe.xmem.xm1a...), so the
@@ -145,25 +194,31 @@ def block_of(device):
         if top == "xtia":
             return ("rf" if instance in FEEDBACK else "u2"), top, instance
         if top == "xmem":
+            if memory is not None:
+                if instance not in memory:
+                    raise MeasureError(f"{device} is not a device of the extracted pf_mem")
+                return memory[instance], top, instance
             return ("u1" if instance in U1 else "u3"), top, instance
         if top == "xbias":
             return "bias", top, instance
     return "other", path[0], path[1]
 
 
-def block_powers(devices):
+def block_powers(devices, extracted=None):
+    memory, noisy = extracted if extracted is not None else (None, ())
     powers = dict.fromkeys(BLOCKS, 0.0)
     counts = dict.fromkeys(BLOCKS, 0)
     found = set()
     for device, rms in devices.items():
-        block, top, instance = block_of(device)
+        block, top, instance = block_of(device, memory)
         powers[block] += rms * rms
         counts[block] += 1
         found.add((top, instance))
 
     # A renamed U1 device would land in U3 without a word, so every listed
     # instance must be found.
-    expected = [("xtia", name) for name in FEEDBACK] + [("xmem", name) for name in U1 + U3]
+    memory_names = sorted(noisy) if memory is not None else U1 + U3
+    expected = [("xtia", name) for name in FEEDBACK] + [("xmem", name) for name in memory_names]
     absent = [f"{top}.{name}" for top, name in expected if (top, name) not in found]
     if absent:
         raise MeasureError("no noise entry for " + ", ".join(absent))
@@ -175,7 +230,7 @@ def block_powers(devices):
 
 # Figures
 
-def measure(log, entries, temp_c):
+def measure(log, entries, temp_c, extracted=None):
     devices = device_totals(entries)
     total = entries[TOTAL]
     if total == 0:
@@ -195,7 +250,7 @@ def measure(log, entries, temp_c):
         raise MeasureError(
             f"{TOTAL}^2 / in_spot_pa^2 is {band:.4g} Hz, the deck's band is {BAND_HZ:g} Hz")
 
-    powers = block_powers(devices)
+    powers = block_powers(devices, extracted)
 
     # ngspice drops the noise of the behavioural res_xhigh_po body, so we add
     # its thermal noise referred to the input, sqrt(4kTR_xhigh) / R_f. It is
@@ -241,7 +296,10 @@ def main():
     try:
         log = read_log(args.run / "run.log")
         entries = read_totals(args.run / "noise_totals.txt")
-        figures = measure(log, entries, args.temp)
+        # signoff leaves the cells of the run beside it; a drawn pf_mem is mapped by its nets
+        cells = args.run / "cells.spice"
+        extracted = extracted_blocks(cells) if cells.exists() else None
+        figures = measure(log, entries, args.temp, extracted)
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
