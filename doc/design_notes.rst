@@ -191,3 +191,37 @@ ss) once OUT saturates, so the window starts with 15 to 18 pC on the
 photodiode. The symmetric-OTA U3, which keeps its Gm at zero current, and the
 overload clamps across R_f in pf_tia mended it (see the entries on U3 and on
 the photodiode node in overload).
+
+Bias-good that followed the supply
+----------------------------------
+
+The first bgood compared a mirror of IREF with a long PMOS pull-up whose gate
+sat at vss, so the trip moved with that PMOS over process, supply and
+temperature. A rising IREF sweep (``bias`` bench) found it at 39% of IREF at
+tt, 22% at ss and 59% at ff. We now drive the gate of a long NMOS (0.42/3.5)
+from a resistor R_G of 70 kOhm stacked on the VREF resistor, so its gate sits
+at 2.4 VREF, near 1.1 V at full IREF. Near 1 V the NMOS is close to its
+zero-tempco point, so its current moves little with process and temperature
+while the gate voltage is proportional to IREF. The detector pulls against a
+PMOS mirror of IREF, and bgood rises at 81.5%, 80.5% and 88.1% of IREF at
+tt, ss and ff. R_G costs no current, but XMVO now sees 0.35 V less of Vds,
+so VREF fell by about 5% (0.476 V at tt, 0.490 V at ss, 0.446 V at ff).
+
+The gate voltage is a current times a resistance, so the trip still follows
+the resistor corner. At tt with res and cap high it falls to 69.7%, and with
+res and cap low it rises to 98.9% (``make crossings``). No resistor-free
+threshold is available without a reference of its own.
+
+Photodiode node lifted through T2 in overload
+---------------------------------------------
+
+The first overload clamp was a diode-connected 10/0.5 NMOS across R_f. In the
+``settle`` bench at ss a light drop inside the hold then left the summing node
+at 0.75 V, and P still rose to 1.35 V, because at ss T2's NMOS has only its
+body-effected threshold of overdrive from a source at 0.75 V and could pass
+just 14 uA. An lvt NMOS of 40/0.5 holds the summing node at 0.66 V, T2 passes
+the full held current, and P now stays within 243 mV of VREF at ss. The
+other direction, a light rise, is taken by an lvt PMOS diode with its body on
+vdd, whose body effect keeps it off in normal use. Each clamp sees only the
+few tens of millivolts across R_f outside overload, and the ``clamp`` bench
+finds at most 0.12 nA through both at ff with 27 mV across them.
