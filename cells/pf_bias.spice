@@ -31,7 +31,7 @@ XCVREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * bias-good: R_G sets the detector's gate in proportion to IREF, and near 1 V
 * the NMOS current hardly moves with process and temperature, so det falls at a
 * fixed fraction of IREF rather than of a PMOS that follows the supply
-XMBGD det vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBGD det vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBGU det pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * keepers: PD and a weak fixed pull-up hold det high while IREF is absent
 XMBGK det pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -198,19 +198,27 @@ Bias-good that followed the supply
 The first bgood compared a mirror of IREF with a long PMOS pull-up whose gate
 sat at vss, so the trip moved with that PMOS over process, supply and
 temperature. A rising IREF sweep (``bias`` bench) found it at 39% of IREF at
-tt, 22% at ss and 59% at ff. We now drive the gate of a long NMOS (0.42/3.5)
+tt, 22% at ss and 59% at ff. We now drive the gate of a long NMOS (0.42/2.7)
 from a resistor R_G of 70 kOhm stacked on the VREF resistor, so its gate sits
 at 2.4 VREF, near 1.1 V at full IREF. Near 1 V the NMOS is close to its
 zero-tempco point, so its current moves little with process and temperature
 while the gate voltage is proportional to IREF. The detector pulls against a
-PMOS mirror of IREF, and bgood rises at 81.5%, 80.5% and 88.1% of IREF at
+PMOS mirror of IREF, and bgood rises at 75.7%, 76.1% and 80.5% of IREF at
 tt, ss and ff. R_G costs no current, but XMVO now sees 0.35 V less of Vds,
 so VREF fell by about 5% (0.476 V at tt, 0.490 V at ss, 0.446 V at ff).
 
 The gate voltage is a current times a resistance, so the trip still follows
-the resistor corner. At tt with res and cap high it falls to 69.7%, and with
-res and cap low it rises to 98.9% (``make crossings``). No resistor-free
-threshold is available without a reference of its own.
+the resistor corner and, through the tempco of res_high_po, the temperature.
+With a 0.42/3.5 detector the trip sat at 80 to 88% at the three corners, but
+at ff, 1.98 V, -40 C and at tt with res and cap low it rose to 98.7% and
+98.9%, and the 10 MOhm source resistance of the bench's IREF already takes
+0.7% of it, so bgood hung at its threshold and the clamps of A and P stayed
+half on (``make crossings``). The 0.42/2.7 detector trips at 92.1% and
+91.5% there, and at 64.5% (ss, 85 C) and 65.1% (tt, res and cap high) at the
+other end, which misses the 70% of the ``bias_good_trip`` row at those two
+crossings. The spread of about 28 points is that of res_high_po over its
+corners and temperature, and no resistor-free threshold is available without
+a reference of its own.
 
 Photodiode node lifted through T2 in overload
 ---------------------------------------------
