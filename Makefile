@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all rtl tables layout frontend unit test signoff pending crossings clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for d_cosim
 rtl: build/rtl/pf_seq.vvp
@@ -23,17 +23,17 @@ tables:
 	$(PYTHON) sizing/gmid.py
 
 # main job: whole circuit with the sequencer at the typical corner
-frontend: rtl
+frontend: rtl layout
 	signoff sim $(CONFIG) frontend --corner tt
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # crossings of the ranges and the 100-seed mismatch run, outside CI
-crossings: rtl
+crossings: rtl layout
 	benches/crossings/run.sh
 
 pending:
@@ -42,7 +42,7 @@ pending:
 
 # every configuration is signed off whole; the verdicts decide and the
 # pending list is printed either way
-test: unit
+test: unit layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
