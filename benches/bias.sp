@@ -13,9 +13,11 @@ Vtia ib_tia_s ib_tia 0
 Vint ib_int_s ib_int 0
 Vgm ib_gm_s ib_gm 0
 Xtia vdd 0 ib_tia vref sum sum out pd pf_tia
-Xmem vdd 0 ib_int ib_gm vref 0 vdd p p y pd bgood u1out u1out pf_mem
+Xmem vdd 0 ib_int ib_gm vref 0 vdd p p y pd bgood u1out a pf_mem
 Vp p 0 0.5
 Vy y 0 0.5
+Va a 0 0.5
+Ru1out u1out 0 1meg
 Cbgood bgood 0 20f
 
 .nodeset v(xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5
@@ -41,7 +43,7 @@ let half_op = v(vdd)/2
 set half = "$&half_op"
 
 * rising sweep of IREF
-dc iref 0 12u 20n
+dc iref 2u 12u 50n
 meas dc iref_trip when v(bgood)=$half rise=1
 let share_tia = i(vtia)/$tia_full
 let share_int = i(vint)/$int_full
@@ -60,7 +62,7 @@ end
 print trip_iref_pct tia_trip int_trip gm_trip trip_mirror_pct
 
 * falling sweep for the hysteresis
-dc iref 12u 0 -20n
+dc iref 12u 2u -50n
 meas dc iref_drop when v(bgood)=$half fall=1
 let drop_iref_pct = 100*iref_drop/10u
 print drop_iref_pct
