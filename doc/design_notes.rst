@@ -24,14 +24,16 @@ inverting integrator, so the held current must rise with A. U3 is a symmetric
 OTA whose pair has A on one gate and VREF on the other. The VREF side is
 mirrored up to the PMOS source on iout and the A side straight to the NMOS
 sink, both with a ratio B of 2, so Is = 2 (I_VREF - I_A) and Is rises as A
-rises. The table gives the ``u3sweep`` figures with P held at VREF.
+rises. The table gives the ``u3sweep`` figures with P held at VREF, from
+``signoff sim signoff/photofront.toml u3sweep`` on the extracted core with
+the present pf_bias.
 
 ======  =======  ===================  ====================  ==========
 Corner  VREF     A at Is = 0          A at Is = 22 uA       Full scale
 ======  =======  ===================  ====================  ==========
-tt      0.508 V  0.507 V              0.723 V               37.0 uA
-ss      0.530 V  0.532 V              0.765 V               32.6 uA
-ff      0.471 V  0.469 V              0.668 V               39.8 uA
+tt      0.476 V  0.475 V              0.690 V               37.0 uA
+ss      0.490 V  0.492 V              0.724 V               32.8 uA
+ff      0.446 V  0.443 V              0.642 V               40.0 uA
 ======  =======  ===================  ====================  ==========
 
 Held current at zero
@@ -41,7 +43,7 @@ The first cut's U3 was a split-tail pair whose cut-off half still passed
 0.2 uA at tt with A at 20 mV. In the dark the memory loop drove A onto vss,
 and the hold benches then found Y below vss with T1 conducting. A 3.5 uA
 floor sink on iout moved the zero to A = 0.16 V. The symmetric OTA needs no
-sink. It is balanced within 3 mV of VREF and sinks 31 uA or more below it, so
+sink. It is balanced within 3 mV of VREF and sinks 30 uA or more below it, so
 the loop settles at zero light with A near VREF. The row
 ``transconductor_zero`` still holds the zero above 0.15 V.
 
