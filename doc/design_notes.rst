@@ -57,6 +57,17 @@ transconductance from OUT - VREF into Y. It cannot supply the microamperes
 that such a solution needs, and the leakage of Y moves OUT by under 1 mV. Its
 loop corner is near 50 Hz, far below 4 kHz.
 
+Hold servo of the wrong sign
+----------------------------
+
+The servo first pushed current into Y when OUT sat above VREF. A higher Y
+lowers A and the held current, which lifts OUT further, so that servo closed
+a positive loop. An operating point does not care, and the tt, ss and ff
+runs found the same point either way, but at ff, 1.98 V, -40 C (one of the
+crossings) it sat next to the solutions in which A is at a rail. The servo now
+draws current from Y when OUT is above VREF. The transimpedance moved by
+0.03% and the margins not at all.
+
 Tail headroom of the PMOS mirrors
 ---------------------------------
 

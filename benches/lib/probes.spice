@@ -13,10 +13,12 @@ Vi r l DC 0 AC 0
 Ii 0 r DC 0 AC 0
 .ends tian_probe
 
-* hold servo: 1 nS from OUT - VREF into Y, a loop corner near 50 Hz that
-* leaves 4 kHz alone; a weak current cannot hold Y where T1 would conduct
+* hold servo: 1 nS from OUT - VREF out of Y, a loop corner near 50 Hz that
+* leaves 4 kHz alone; a weak current cannot hold Y where T1 would conduct.
+* Y up lowers A and the held current, which lifts OUT, so the servo draws
+* current from Y when OUT is above VREF to keep its loop negative
 .subckt hold_servo y out vref gservo=1e-9
-Gsrv 0 y out vref {gservo}
+Gsrv y 0 out vref {gservo}
 .ends hold_servo
 
 * reference current: 10 uA behind 10 MOhm, not drawn from vdd
