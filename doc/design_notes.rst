@@ -63,10 +63,11 @@ Hold servo of the wrong sign
 The servo first pushed current into Y when OUT sat above VREF. A higher Y
 lowers A and the held current, which lifts OUT further, so that servo closed
 a positive loop. An operating point does not care, and the tt, ss and ff
-runs found the same point either way, but at ff, 1.98 V, -40 C (one of the
-crossings) it sat next to the solutions in which A is at a rail. The servo now
-draws current from Y when OUT is above VREF. The transimpedance moved by
-0.03% and the margins not at all.
+runs find the same point either way. The servo now draws current from Y when
+OUT is above VREF. The transimpedance moved by 0.03% and the margins not at
+all. At ff, 1.98 V, -40 C (one of the crossings) the hold operating point
+still lands on a false solution with either sign, with A at a rail or the
+R_f node far above the supply, which ``signoff/pending`` lists.
 
 Tail headroom of the PMOS mirrors
 ---------------------------------
