@@ -217,7 +217,7 @@ from a resistor R_G of 70 kOhm stacked on the VREF resistor, so its gate sits
 at 2.4 VREF, near 1.1 V at full IREF. Near 1 V the NMOS is close to its
 zero-tempco point, so its current moves little with process and temperature
 while the gate voltage is proportional to IREF. The detector pulls against a
-PMOS mirror of IREF, and bgood rises at 75.7%, 76.1% and 80.5% of IREF at
+PMOS mirror of IREF, and bgood rises at 75.7%, 76.1% and 80.3% of IREF at
 tt, ss and ff. R_G costs no current, but XMVO now sees 0.35 V less of Vds,
 so VREF fell by about 5% (0.476 V at tt, 0.490 V at ss, 0.446 V at ff).
 
@@ -228,9 +228,11 @@ at ff, 1.98 V, -40 C and at tt with res and cap low it rose to 98.7% and
 98.9%, and the 10 MOhm source resistance of the bench's IREF already takes
 0.7% of it, so bgood hung at its threshold and the clamps of A and P stayed
 half on (``make crossings``). The 0.42/2.7 detector trips at 92.1% and
-91.5% there, and at 64.5% (ss, 85 C) and 65.1% (tt, res and cap high) at the
+91.5% there, and at 64.3% (ss, 85 C) and 65.0% (tt, res and cap high) at the
 other end, which misses the 70% of the ``bias_good_trip`` row at those two
-crossings. The spread of about 28 points is that of res_high_po over its
+crossings. With the temperature pushed to the other end as well, tt with res
+and cap low reaches 98.5% at -40 C and tt with res and cap high 60.4% at
+85 C. The spread of about 28 points is that of res_high_po over its
 corners and temperature, and no resistor-free threshold is available without
 a reference of its own.
 

@@ -39,7 +39,7 @@ the review findings with the run that covers each.
 
 | Block | File | Contents |
 |---|---|---|
-| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 76 to 81% of IREF, power-down switches |
+| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 76 to 80% of IREF, power-down switches |
 | pf_tia | `cells/pf_tia.spice` | U2 symmetric OTA (lvt pair, B = 3), R_f 104 kOhm (half res_xhigh_po, half res_high_po), C_f 2 pF, overload clamps across R_f, OUT clamp |
 | pf_mem | `cells/pf_mem.spice`, drawn by `layout/pf_mem.py` | U1 integrator OTA, T1, C_SH 20 pF with R_S 7.1 kOhm, C_Y 3 pF, U3 symmetric OTA (lvt pair with res_high_po degeneration, B = 2), clamps of A and P |
 | pf_tg | `cells/pf_tg.spice` | T2, 4/0.5 NMOS with a 2/0.5 PMOS half |
@@ -78,7 +78,7 @@ ngspice drops. The real-number model is not built yet.
 |---|---|---|---|---|
 | tone amplitude at 4 kHz (mV) | 14 to 26 | 19.7 | 24.3 | 15.9 |
 | DC residual over the first hold (mV) | at most 25 | 0.85 | 2.14 | 3.43 |
-| transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.5 | 121.4 | 79.9 |
+| transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.5 | 121.4 | 80.0 |
 | TIA phase margin (deg) | at least 55 | 83.8 | 84.2 | 83.2 |
 | memory loop phase margin, sampling (deg) | at least 50 | 69.0 | 75.8 | 59.9 |
 | memory hold loop phase margin (deg) | at least 50 | 72.7 | 73.9 | 72.1 |
@@ -112,7 +112,7 @@ U3's Gm at 20 uA 84.5 uS (ss), its range 32.8 uA (ss) and its tail margin
 135 mV (ss), settling after a light step inside the hold 1.56 us (ff), the
 residual through a pattern of five light levels 3.17 mV (ff), droop over the
 hold 0.30 mV (tt), P within 243 mV of VREF when a light step overloads the
-TIA (ss), bias-good at 75.6% of IREF (tt) and under 92.1% at both ends of the
+TIA (ss), bias-good at 75.7% of IREF (tt) and under 92.3% at both ends of the
 temperature range, and 0.12 nA through the overload clamps (ff).
 
 The noise stretch row is not met. The `noise` bench prints the figure and each
