@@ -16,7 +16,7 @@ XMTIA ib_tia iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 XMINT ib_int iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGM ib_gm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VREF: 5 uA PMOS diode, doubled into 50 kOhm of high_po (0.43 to 0.58 V over corners)
+* VREF: 5 uA PMOS diode, doubled into 50 kOhm of high_po (0.45 to 0.49 V over the corners)
 XMVN pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMVO vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23 ps=30
@@ -31,11 +31,12 @@ XCVREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * bias-good: R_G sets the detector's gate in proportion to IREF, and near 1 V
 * the NMOS current hardly moves with process and temperature, so det falls at a
 * fixed fraction of IREF rather than of a PMOS that follows the supply
-XMBGD det vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBGD det vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBGU det pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* keepers: PD and a weak fixed pull-up hold det high while IREF is absent
+* keepers: PD and a weak fixed pull-up hold det high while IREF is absent. The
+* pull-up is 15 um long, because the 20 um bin of pfet_01v8 has a negative Pclm at ss
 XMBGK det pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBGP det vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBGP det vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB1P detb det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1N detb det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMB2P bgood_n detb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
