@@ -212,13 +212,13 @@ Bias-good that followed the supply
 The first bgood compared a mirror of IREF with a long PMOS pull-up whose gate
 sat at vss, so the trip moved with that PMOS over process, supply and
 temperature. A rising IREF sweep (``bias`` bench) found it at 39% of IREF at
-tt, 22% at ss and 59% at ff. We now drive the gate of a long NMOS (0.42/2.7)
+tt, 22% at ss and 59% at ff. We now drive the gate of a long NMOS (0.42/2.5)
 from a resistor R_G of 70 kOhm stacked on the VREF resistor, so its gate sits
 at 2.4 VREF, near 1.1 V at full IREF. Near 1 V the NMOS is close to its
 zero-tempco point, so its current moves little with process and temperature
 while the gate voltage is proportional to IREF. The detector pulls against a
-PMOS mirror of IREF, and bgood rises at 75.7%, 76.1% and 80.3% of IREF at
-tt, ss and ff. R_G costs no current, but XMVO now sees 0.35 V less of Vds,
+PMOS mirror of IREF and a weak 0.42/15 PMOS, and bgood rises at 76.2%, 75.6%
+and 81.7% of IREF at tt, ss and ff. R_G costs no current, but XMVO now sees 0.35 V less of Vds,
 so VREF fell by about 5% (0.476 V at tt, 0.490 V at ss, 0.446 V at ff).
 
 The gate voltage is a current times a resistance, so the trip still follows
@@ -227,12 +227,14 @@ With a 0.42/3.5 detector the trip sat at 80 to 88% at the three corners, but
 at ff, 1.98 V, -40 C and at tt with res and cap low it rose to 98.7% and
 98.9%, and the 10 MOhm source resistance of the bench's IREF already takes
 0.7% of it, so bgood hung at its threshold and the clamps of A and P stayed
-half on (``make crossings``). The 0.42/2.7 detector trips at 92.1% and
-91.5% there, and at 64.3% (ss, 85 C) and 65.0% (tt, res and cap high) at the
+half on (``make crossings``). The 0.42/2.5 detector trips at 92.7% and
+91.7% there, and at 64.6% (ss, 85 C) and 65.6% (tt, res and cap high) at the
 other end, which misses the 70% of the ``bias_good_trip`` row at those two
 crossings. With the temperature pushed to the other end as well, tt with res
-and cap low reaches 98.5% at -40 C and tt with res and cap high 60.4% at
-85 C. The spread of about 28 points is that of res_high_po over its
+and cap low reaches 98.7% at -40 C and tt with res and cap high 61.2% at
+85 C. Without the weak pull-up the three corners sit closer together, but the
+spread over temperature grows, because the pull-up gains strength when hot
+and so delays the trip where the resistor has lifted the gate. The spread of about 28 points is that of res_high_po over its
 corners and temperature, and no resistor-free threshold is available without
 a reference of its own.
 

@@ -225,7 +225,7 @@ no part in it. The findings and the runs that now cover them are below.
      - the detector's NMOS gate is driven by IREF through a resistor stacked
        on VREF's, to near 1 V, where its current moves little with process
        and temperature, against a pull-up mirrored from IREF. bgood now rises
-       at 75.7%, 76.1% and 80.3% of IREF at tt, ss and ff.
+       at 76.2%, 75.6% and 81.7% of IREF at tt, ss and ff.
      - row ``bias_good_trip`` from ``bias`` (a rising IREF sweep with every
        mirror loaded by its own stage).
    * - R23

@@ -39,7 +39,7 @@ the review findings with the run that covers each.
 
 | Block | File | Contents |
 |---|---|---|
-| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 76 to 80% of IREF, power-down switches |
+| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 76 to 82% of IREF, power-down switches |
 | pf_tia | `cells/pf_tia.spice` | U2 symmetric OTA (lvt pair, B = 3), R_f 104 kOhm (half res_xhigh_po, half res_high_po), C_f 2 pF, overload clamps across R_f, OUT clamp |
 | pf_mem | `cells/pf_mem.spice`, drawn by `layout/pf_mem.py` | U1 integrator OTA, T1, C_SH 20 pF with R_S 7.1 kOhm, C_Y 3 pF, U3 symmetric OTA (lvt pair with res_high_po degeneration, B = 2), clamps of A and P |
 | pf_tg | `cells/pf_tg.spice` | T2, 4/0.5 NMOS with a 2/0.5 PMOS half |
@@ -66,7 +66,7 @@ vss, 87 fF on Y). `layout/plot.py` draws `doc/pf_mem_layout.png`.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23
-(`signoff run signoff/photofront.toml`, its `spec/values.csv`) at the locked
+at commit b79aa14 (`signoff run signoff/photofront.toml`, its `spec/values.csv`) at the locked
 corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff
 (1.98 V, 85 C, res and cap low). pf_mem is simulated there as drawn and
 extracted (C only), and the other blocks as schematics with junction areas
@@ -84,7 +84,7 @@ ngspice drops. The real-number model is not built yet.
 | memory hold loop phase margin (deg) | at least 50 | 72.7 | 73.9 | 72.1 |
 | settling to 1/1000, both directions (us) | at most 4, ss | | 1.26 | |
 | wake to READY (us) | at most 25 | 19.5 | 19.5 | 19.5 |
-| active current (uA) | at most 250, tt | 171.2 | | |
+| active current (uA) | at most 250, tt | 171.4 | | |
 | power-down current (uA) | at most 1 | 0.003 | 0.0005 | 0.51 |
 | mismatch yield, 20 samples | at least 0.95, ss | | 1.0 | |
 | input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 48.4 | 45.3 | 51.5 |
@@ -112,7 +112,7 @@ U3's Gm at 20 uA 84.5 uS (ss), its range 32.8 uA (ss) and its tail margin
 135 mV (ss), settling after a light step inside the hold 1.56 us (ff), the
 residual through a pattern of five light levels 3.17 mV (ff), droop over the
 hold 0.30 mV (tt), P within 243 mV of VREF when a light step overloads the
-TIA (ss), bias-good at 75.7% of IREF (tt) and under 92.3% at both ends of the
+TIA (ss), bias-good at 75.6% of IREF (ss) and under 92.8% at both ends of the
 temperature range, and 0.12 nA through the overload clamps (ff).
 
 The noise stretch row is not met. The `noise` bench prints the figure and each
