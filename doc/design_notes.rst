@@ -14,6 +14,9 @@ voltages, so Newton's method finds a second solution far above the rails.
 Every bench now gives ``.nodeset`` values for OUT, the summing node and the
 middle of R_f (0.5 V in hold benches, 0 V in benches that start in
 power-down), and the hold benches check OUT against VREF before they print.
+At ff, 1.98 V, -40 C, one of the crossings, the nodesets are not enough and
+the hold operating points of ``tia``, ``memloop`` and ``memhold`` still land
+on a false solution, which ``signoff/pending`` lists.
 
 Memory loop sign
 ----------------
@@ -181,8 +184,8 @@ transimpedance would have been near 73 kOhm at ff, 4% above its floor. The
 ``tia``, ``frontend`` and ``pattern`` benches now scale every figure that
 follows R_f by the kit's R_f over the simulated one (``feedback.py`` in
 ``benches/measure``). R_f is now 104 kOhm at tt (xhigh_po l=16.57 and high_po
-l=109.3, 52 kOhm each), which gives 98.3, 121.1 and 79.7 kOhm at tt, ss and
-ff. We placed it a little below 100 kOhm at tt because R_f rises by 23% at ss
+l=109.3, 52 kOhm each), which gives 98.5, 121.4 and 80.0 kOhm at tt, ss and
+ff in the final CI run. We placed it a little below 100 kOhm at tt because R_f rises by 23% at ss
 and falls by only 18% at ff.
 
 Residual measured over part of the hold
