@@ -5,20 +5,18 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from records import corner_variables, rf_ratio, steps, write_log
+from records import write_record as write_columns
 from script_runner import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "frontend.py"
 CASES = ROOT / "tests" / "cases" / "frontend"
-sys.path.insert(0, str(ROOT / "benches" / "measure"))
-
-from feedback import Kit, feedback_parts, pdk_models  # noqa: E402
 
 COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(p)",
            "i(vvdd)"]
@@ -35,28 +33,6 @@ STOP = 1.06e-3
 PERIODS = 3
 P_LOW_AT, P_HIGH_AT = 301.3e-6, 702.9e-6
 
-# Corners of the run, with the lone copies' values that ngspice would print.
-# At 25 C the xhigh body sits at its TNOM, so the true and simulated R_f agree.
-CORNERS = {
-    "tnom": ("tt", "typ", "nom", 25.0),
-    "ss": ("ss", "high", "high", -40.0),
-    "ff": ("ff", "low", "low", 85.0),
-}
-
-
-def segments(corner, as_simulated):
-    fet, _, res, temp = CORNERS[corner]
-    kit = Kit(pdk_models(), fet, res)
-    return [kit.resistance(device, width, length, temp, as_simulated=as_simulated)
-            for device, width, length in feedback_parts()]
-
-
-def rf_ratio(corner):
-    return sum(segments(corner, False)) / sum(segments(corner, True))
-
-
-# Synthetic records
-
 def time_grid(seed, breakpoints, spacing=(0.1e-6, 2.5e-6)):
     rng = np.random.default_rng(seed)
     gaps = rng.uniform(*spacing, size=int(STOP / spacing[0]))
@@ -70,13 +46,6 @@ def time_grid(seed, breakpoints, spacing=(0.1e-6, 2.5e-6)):
     after = np.concatenate([np.ones_like(grid), np.zeros_like(points), np.ones_like(points)])
     order = np.lexsort((after, time))
     return time[order], after[order].astype(bool)
-
-
-def steps(time, after, initial, edges):
-    values = np.full(time.shape, float(initial))
-    for edge, value in edges:
-        values[(time > edge) | ((time == edge) & after)] = value
-    return values
 
 
 def hold_profile(first=None, middle=3.0, last=None):
@@ -154,26 +123,10 @@ def ramp_record(seed):
 
 
 def write_record(path, record, columns=COLUMNS):
-    # Same layout as ngspice 45 wrdata with wr_singlescale and wr_vecnames
-    lines = ["".join(f" {name:<15}" for name in columns)]
-    table = np.column_stack([record[name] for name in columns])
-    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def write_log(path, corner):
-    xhigh, high = segments(corner, as_simulated=True)
-    path.write_text(f"rf_xhigh_sim_ohm = {xhigh:.10e}\nrf_high_sim_ohm = {high:.10e}\n")
-    return path
+    return write_columns(path, record, columns)
 
 
 # Running the script
-
-def corner_variables(corner):
-    fet, res, _, temp = CORNERS[corner]
-    return {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": fet, "SIGNOFF_TEMP": f"{temp:g}", "SIGNOFF_RES": res}
-
 
 @pytest.fixture(autouse=True)
 def run_corner(monkeypatch):

@@ -2,19 +2,17 @@
 
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from records import corner_variables, rf_ratio, steps, write_log
+from records import write_record as write_columns
 from script_runner import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "pattern.py"
-sys.path.insert(0, str(ROOT / "benches" / "measure"))
-
-from feedback import Kit, feedback_parts, pdk_models  # noqa: E402
 
 COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(sample)", "v(emit)", "v(level)"]
 
@@ -25,25 +23,6 @@ CYCLE = 1 / 256e3
 FIRST_RISE = 19.55e-6
 HOLDS = 5
 LEVELS_UA = (20.0, 5.0, 15.0, 0.0, 10.0)
-
-# Corners of the run. At 25 C the xhigh body sits at its TNOM, so the true
-# and simulated R_f agree.
-CORNERS = {
-    "tnom": ("tt", "typ", "nom", 25.0),
-    "ss": ("ss", "high", "high", -40.0),
-}
-
-
-def segments(corner, as_simulated):
-    fet, _, res, temp = CORNERS[corner]
-    kit = Kit(pdk_models(), fet, res)
-    return [kit.resistance(device, width, length, temp, as_simulated=as_simulated)
-            for device, width, length in feedback_parts()]
-
-
-def rf_ratio(corner):
-    return sum(segments(corner, False)) / sum(segments(corner, True))
-
 
 # Synthetic records
 
@@ -70,13 +49,6 @@ def time_grid(seed, breakpoints, stop):
     after = np.concatenate([np.ones_like(grid), np.zeros_like(points), np.ones_like(points)])
     order = np.lexsort((after, time))
     return time[order], after[order].astype(bool)
-
-
-def steps(time, after, initial, edges):
-    values = np.full(time.shape, float(initial))
-    for edge, value in sorted(edges):
-        values[(time > edge) | ((time == edge) & after)] = value
-    return values
 
 
 def pattern_record(
@@ -123,17 +95,7 @@ def pattern_record(
 
 
 def write_record(path, record, columns=COLUMNS):
-    lines = ["".join(f" {name:<17}" for name in columns)]
-    table = np.column_stack([record[name] for name in columns])
-    lines += ["".join(f"{value: .10e} " for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def write_log(path, corner):
-    xhigh, high = segments(corner, as_simulated=True)
-    path.write_text(f"rf_xhigh_sim_ohm = {xhigh:.10e}\nrf_high_sim_ohm = {high:.10e}\n")
-    return path
+    return write_columns(path, record, columns)
 
 
 # Running the script
@@ -141,9 +103,7 @@ def write_log(path, corner):
 @pytest.fixture(autouse=True)
 def run_corner(monkeypatch):
     def use(corner):
-        fet, res, _, temp = CORNERS[corner]
-        for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_PROCESS", fet),
-                            ("SIGNOFF_TEMP", f"{temp:g}"), ("SIGNOFF_RES", res)):
+        for name, value in corner_variables(corner).items():
             monkeypatch.setenv(name, value)
     use("tnom")
     return use
