@@ -16,8 +16,8 @@ Iref 0 iref PWL(0 0 {trel} 0 {trel+1u} 10u)
 Rref iref 0 10meg
 
 * sequencer and analog top
-Xseq vdd 0 clk pd sample emit ready pf_seq_a
-Xtop vdd 0 iref pd sample p out vref y photofront
+Xseq vdd 0 clk pd bgood sample emit ready pf_seq_a
+Xtop vdd 0 iref pd sample p out vref y bgood photofront
 Cload out 0 2p
 
 * photodiode with 20 uA of ambient light and the 0.2 uA zero-mean tone gated by EMIT

@@ -1,13 +1,16 @@
 `timescale 1ns/1ps
 
-// Wake and autozero sequencer of the photodiode front end. PD resets every flop,
-// and we release it through a two-flop synchroniser, after which an 8-bit
-// counter runs freely and wraps every 256 cycles. All three outputs are
-// registered from the next counter value, so the forced window after wake and
-// the periodic windows come out of one decode.
+// Wake and autozero sequencer of the photodiode front end. PD resets every
+// flop, and we pass the release together with BIAS_OK through one two-flop
+// synchroniser. While its output is high an 8-bit counter runs freely and
+// wraps every 256 cycles; when it falls the counter and every output return
+// to the reset state on the next edge, so a lost bias also drops READY. All
+// three outputs are registered from the next counter value, so the forced
+// window after wake and the periodic windows come out of one decode.
 module pf_seq (
     input  logic clk,
     input  logic pd,
+    input  logic bias_ok,
     output logic sample,
     output logic emit,
     output logic ready
@@ -20,15 +23,15 @@ module pf_seq (
     logic       sync_first, running;
     logic [7:0] count, count_next;
 
-    // Reset synchroniser
+    // Release synchroniser
     always_ff @(posedge clk or posedge pd)
         if (pd) {running, sync_first} <= 2'b00;
-        else    {running, sync_first} <= {sync_first, 1'b1};
+        else    {running, sync_first} <= {sync_first, bias_ok};
 
     // Counter and output flops
     // These flops also leave reset on PD itself. Their D inputs equal their
     // reset values until running rises, so a release close to a clock edge
-    // cannot upset them and only the synchroniser sees the asynchronous edge.
+    // cannot upset them and only the synchroniser sees the asynchronous edges.
     assign count_next = running ? count + 8'd1 : 8'd0;
 
     always_ff @(posedge clk or posedge pd)
@@ -41,7 +44,7 @@ module pf_seq (
             count  <= count_next;
             sample <= count_next <= SampleLast;
             emit   <= count_next >= EmitFirst && count_next <= EmitLast;
-            ready  <= ready || count_next == EmitFirst;
+            ready  <= running && (ready || count_next == EmitFirst);
         end
 
 endmodule

@@ -3,16 +3,16 @@
 * Model card with the vvp path, written by benches/cosim/build.sh
 .include ../../build/rtl/pf_seq_vvp.spice
 
-.subckt pf_seq_a vdd vss clk pd sample emit ready
+.subckt pf_seq_a vdd vss clk pd bias_ok sample emit ready
 
 * Inputs
 .model pf_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-ain [%vd(clk vss) %vd(pd vss)] [clk_d pd_d] pf_seq_in
+ain [%vd(clk vss) %vd(pd vss) %vd(bias_ok vss)] [clk_d pd_d bias_ok_d] pf_seq_in
 
 * RTL
 * The digital nodes follow the port order of the Verilog module, inputs first
 * and then outputs.
-aseq [clk_d pd_d] [sample_d emit_d ready_d] pf_seq_vvp
+aseq [clk_d pd_d bias_ok_d] [sample_d emit_d ready_d] pf_seq_vvp
 
 * Outputs
 .model pf_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}

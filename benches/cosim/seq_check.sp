@@ -4,8 +4,9 @@ pf_seq co-simulation check: wake time and autozero period
 
 .param vdd=1.8
 .param period=3.90625u
-* Just after a rising clock edge, the slowest phase for wake
+* PD released just after a rising clock edge, bias good 1.5 us later
 .param t_release={2*period + 10n}
+.param t_bias={t_release + 1.5u}
 
 * Supply and stimulus
 vvdd vdd 0 {vdd}
@@ -13,8 +14,10 @@ vclk clk_source 0 pulse(0 {vdd} 0 5n 5n {period/2 - 5n} {period})
 rclk clk_source clk 1k
 vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 5n} 0)
 rpd pd_source pd 1k
+vbias bias_source 0 pwl(0 0 {t_bias} 0 {t_bias + 5n} {vdd})
+rbias bias_source bias_ok 1k
 
-xseq vdd 0 clk pd sample emit ready pf_seq_a
+xseq vdd 0 clk pd bias_ok sample emit ready pf_seq_a
 csample sample 0 50f
 cemit emit 0 50f
 cready ready 0 50f
