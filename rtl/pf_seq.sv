@@ -6,7 +6,8 @@
 // wraps every 256 cycles; when it falls the counter and every output return
 // to the reset state on the next edge, so a lost bias also drops READY. All
 // three outputs are registered from the next counter value, so the forced
-// window after wake and the periodic windows come out of one decode.
+// window after wake and the periodic windows come out of one decode, and PD
+// also forces them directly, before any clock edge has reset the flops.
 module pf_seq (
     input  logic clk,
     input  logic pd,
@@ -21,6 +22,7 @@ module pf_seq (
     localparam logic [7:0] EmitLast   = 8'd254;
 
     logic       sync_first, running;
+    logic       sample_q, emit_q, ready_q;
     logic [7:0] count, count_next;
 
     // Release synchroniser
@@ -36,15 +38,23 @@ module pf_seq (
 
     always_ff @(posedge clk or posedge pd)
         if (pd) begin
-            count  <= 8'd0;
-            sample <= 1'b1;
-            emit   <= 1'b0;
-            ready  <= 1'b0;
+            count    <= 8'd0;
+            sample_q <= 1'b1;
+            emit_q   <= 1'b0;
+            ready_q  <= 1'b0;
         end else begin
-            count  <= count_next;
-            sample <= count_next <= SampleLast;
-            emit   <= count_next >= EmitFirst && count_next <= EmitLast;
-            ready  <= running && (ready || count_next == EmitFirst);
+            count    <= count_next;
+            sample_q <= count_next <= SampleLast;
+            emit_q   <= count_next >= EmitFirst && count_next <= EmitLast;
+            ready_q  <= running && (ready_q || count_next == EmitFirst);
         end
+
+    // Outputs
+    // A flop with PD high from power-up is only reset at the first clock edge,
+    // so PD gates each output as well. PD and the reset move each output the
+    // same way, so the gate adds no glitch.
+    assign sample = sample_q | pd;
+    assign emit   = emit_q & ~pd;
+    assign ready  = ready_q & ~pd;
 
 endmodule
