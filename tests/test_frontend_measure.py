@@ -486,3 +486,67 @@ def test_no_header_fails(tmp_path, record):
 
 def test_missing_file_fails(tmp_path):
     assert_fails(tmp_path / "absent.dat", "cannot read")
+
+
+# bgood and the clock phase
+
+BIAS = RELEASE[1] + 1.5e-6
+
+
+def with_bias(record, bias=BIAS, first_edge=None, clock=True):
+    """Adds bgood rising at bias and a clock whose first rise after it comes at first_edge."""
+    # A 5 ns grid between PD's release and the end of the forced window, where
+    # the record has no breakpoint, resolves the edges of bgood and the clock.
+    fine = np.arange(RELEASE[1] + 0.2e-6, WAKE - CYCLE - 0.2e-6, 5e-9)
+    time = np.concatenate([record["time"], fine])
+    order = np.argsort(time, kind="stable")
+    coarse = record["time"]
+    record = {name: np.concatenate([values, np.interp(fine, coarse, values)])[order]
+              for name, values in record.items()}
+    time = record["time"]
+    record["v(bgood)"] = np.interp(time, [0.0, bias - 5e-9, bias + 5e-9, STOP], [0.0, 0.0, VDD, VDD])
+    if clock:
+        first = bias + CYCLE - 20e-9 if first_edge is None else first_edge
+        phase = np.mod(time - first, CYCLE) / CYCLE
+        record["v(clk)"] = np.where(phase < 0.5, VDD, 0.0)
+    return record
+
+
+def bias_columns(clock=True):
+    return COLUMNS + ["v(bgood)"] + (["v(clk)"] if clock else [])
+
+
+def test_bias_timing(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", with_bias(record), bias_columns())
+    figures = measure_ok(path, "--worst-phase")
+    release = RELEASE[0] + (RELEASE[1] - RELEASE[0]) / 2
+    assert figures["bias_good_us"] == pytest.approx((BIAS - release) * 1e6, abs=0.01)
+    assert figures["ready_after_bias_us"] == pytest.approx((WAKE - BIAS) * 1e6, abs=0.01)
+    assert figures["clock_after_bias_us"] == pytest.approx((CYCLE - 20e-9) * 1e6, abs=0.01)
+
+
+def test_bias_columns_are_optional(tmp_path, record):
+    figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
+    assert "bias_good_us" not in figures
+    path = write_record(tmp_path / "bgood.dat", with_bias(record, clock=False), bias_columns(clock=False))
+    figures = measure_ok(path)
+    assert "ready_after_bias_us" in figures and "clock_after_bias_us" not in figures
+
+
+def test_early_clock_is_not_worst_phase(tmp_path, record):
+    path = write_record(tmp_path / "frontend.dat", with_bias(record, first_edge=BIAS + CYCLE / 2), bias_columns())
+    assert measure_ok(path)["clock_after_bias_us"] == pytest.approx(CYCLE / 2 * 1e6, abs=0.01)
+    assert_fails(path, "not the worst phase", "--worst-phase")
+
+
+def test_worst_phase_needs_bias_columns(tmp_path, record):
+    assert_fails(write_record(tmp_path / "frontend.dat", record), "worst-phase wake needs", "--worst-phase")
+    path = write_record(tmp_path / "bgood.dat", with_bias(record, clock=False), bias_columns(clock=False))
+    assert_fails(path, "worst-phase wake needs", "--worst-phase")
+
+
+def test_bgood_after_ready_fails(tmp_path, record):
+    late = with_bias(record)
+    late["v(bgood)"] = np.where(late["time"] > WAKE + 2e-6, VDD, 0.0)
+    path = write_record(tmp_path / "frontend.dat", late, bias_columns())
+    assert_fails(path, "bgood does not rise between PD release and READY")

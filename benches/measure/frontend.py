@@ -11,6 +11,7 @@ import numpy as np
 from feedback import ModelError, correction_from_run
 
 COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)")
+BIAS_COLUMNS = ("v(bgood)", "v(clk)")
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_FIELD = re.compile(NUMBER)
 NUMBER_ROW = re.compile(rf"\s*{NUMBER}(?:\s+{NUMBER})*\s*")
@@ -33,7 +34,7 @@ def diagnose_row(line_number, fields, names):
     raise MeasureError(f"line {line_number}: cannot parse the row")
 
 
-def read_record(path, columns=COLUMNS):
+def read_record(path, columns=COLUMNS, optional=BIAS_COLUMNS):
     try:
         with open(path, encoding="ascii") as handle:
             text = handle.read()
@@ -91,7 +92,8 @@ def read_record(path, columns=COLUMNS):
     if time[-1] <= time[0]:
         raise MeasureError("the time column does not advance")
 
-    return {name: data[:, names.index(name)] for name in columns}
+    present = list(columns) + [name for name in optional if name in names]
+    return {name: data[:, names.index(name)] for name in present}
 
 
 # Edges
@@ -209,7 +211,40 @@ def hold_figures(record, start, stop, frequency, ratio):
 
 # Figures
 
-def measure(record, vdd, tone_hz, rf_true, rf_simulated):
+def bias_figures(record, level, release, wake, clock_hz, worst_phase):
+    """Timing of bgood against PD's release, READY and the clock, where the record has them."""
+    time = record["time"]
+    if worst_phase and not all(name in record for name in BIAS_COLUMNS):
+        raise MeasureError("the worst-phase wake needs columns " + " and ".join(BIAS_COLUMNS))
+    if "v(bgood)" not in record:
+        return []
+
+    rises = crossings(time, record["v(bgood)"], level, rising=True)
+    rises = rises[(rises > release) & (rises < wake)]
+    if not rises.size:
+        raise MeasureError(f"bgood does not rise between PD release and READY at {wake * 1e6:.6g} us")
+    bias = rises[-1]
+    figures = [("bias_good_us", (bias - release) * 1e6), ("ready_after_bias_us", (wake - bias) * 1e6)]
+    if "v(clk)" not in record:
+        return figures
+
+    edges = crossings(time, record["v(clk)"], level, rising=True)
+    edges = edges[edges > bias]
+    if not edges.size:
+        raise MeasureError(f"the clock never rises after bgood at {bias * 1e6:.6g} us")
+    after = edges[0] - bias
+    figures.append(("clock_after_bias_us", after * 1e6))
+
+    # bgood must rise just after an edge, so the next edge is almost a period away
+    period = 1 / clock_hz
+    if worst_phase and after < 0.98 * period:
+        raise MeasureError(
+            f"the first clock edge after bgood comes {after * 1e6:.6g} us after it, "
+            f"not the worst phase (at least {0.98 * period * 1e6:.6g} us)")
+    return figures
+
+
+def measure(record, vdd, tone_hz, rf_true, rf_simulated, clock_hz=256e3, worst_phase=False):
     time = record["time"]
     level = vdd / 2
     ratio = rf_true / rf_simulated
@@ -258,6 +293,7 @@ def measure(record, vdd, tone_hz, rf_true, rf_simulated):
         ("rf_true_kohm", rf_true / 1e3),
         ("rf_sim_kohm", rf_simulated / 1e3),
     ]
+    figures += bias_figures(record, level, release, wake, clock_hz, worst_phase)
     check_finite(figures)
     return figures
 
@@ -287,11 +323,15 @@ def main():
     parser.add_argument("--log", required=True, help="run.log of the deck, with the lone copies of R_f")
     parser.add_argument("--vdd", type=positive, default=1.8, help="supply in V, edges are taken at half of it")
     parser.add_argument("--tone-hz", type=positive, default=4000.0, help="tone frequency in Hz")
+    parser.add_argument("--clock-hz", type=positive, default=256e3, help="sequencer clock in Hz")
+    parser.add_argument("--worst-phase", action="store_true",
+                        help="fail unless bgood rises just after a clock edge")
     args = parser.parse_args()
 
     try:
         rf_true, rf_simulated = correction_from_run(args.log)
-        figures = measure(read_record(args.file), args.vdd, args.tone_hz, rf_true, rf_simulated)
+        figures = measure(read_record(args.file), args.vdd, args.tone_hz, rf_true, rf_simulated,
+                          args.clock_hz, args.worst_phase)
     except (MeasureError, ModelError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""model bench: block runs at the corner, the real-number model, and the transistor run it is held to."""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+sys.path.insert(0, str(ROOT / "model"))
+
+from feedback import FEEDBACK_INSTANCES, ModelError, correction_from_run, feedback_parts  # noqa: E402
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+TONE_HZ = 4000.0
+TONE_A = 0.2e-6
+LIGHT_A = 20e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+# ngspice runs
+
+def lone_copies(path):
+    """Lone copies of R_f's segments, drawn as pf_tia draws them, for the tempco that ngspice drops."""
+    sources = {"xrf1": "rx", "xrf2": "rh"}
+    lines = ["* lone copies of the R_f segments, geometry read from pf_tia"]
+    for instance, (device, width, length) in zip(FEEDBACK_INSTANCES, feedback_parts()):
+        node = sources[instance]
+        lines += [f"V{node} {node} 0 10m", f"X{node} {node} 0 0 {device} w={width:g} l={length:g}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_deck(name, folder):
+    deck = HERE / f"{name}.sp"
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, ROOT=str(ROOT))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp; see {log}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|.*failed!)", line)]
+    if errors:
+        raise BenchError(f"{name}.sp: {errors[0].strip()}; see {log}")
+    return log, text
+
+
+def printed(text, names, where):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+        if not found:
+            raise BenchError(f"{where} prints no {name}")
+        value = float(found[-1])
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is {value}")
+        values[name] = value
+    return values
+
+
+# Parameters from the block runs
+
+def hold_parameters(folder):
+    log, text = run_deck("hold_ac", folder)
+    values = printed(text, ["vout_err_mv", "is_err_ua", "vref_v", "zin_re_ohm", "zin_im_ohm",
+                            "zfb_re_ohm", "zfb_im_ohm", "pole_hz"], "hold_ac.sp")
+    if abs(values["vout_err_mv"]) > 5:
+        raise BenchError(f"hold_ac.sp: OUT is {values['vout_err_mv']:.3g} mV off VREF, more than 5 mV")
+    if abs(values["is_err_ua"]) > 0.2:
+        raise BenchError(f"hold_ac.sp: held current {values['is_err_ua']:.3g} uA off 20 uA, more than 1%")
+
+    # Only the share across R_f scales with the true R_f
+    rf_true, rf_simulated = correction_from_run(log)
+    ratio = rf_true / rf_simulated
+    share_in = complex(values["zin_re_ohm"], values["zin_im_ohm"])
+    share_fb = complex(values["zfb_re_ohm"], values["zfb_im_ohm"])
+    zt_4k = abs(share_in + ratio * share_fb)
+    pole = values["pole_hz"]
+    return {
+        "vref_v0": values["vref_v"],
+        "zt_ohm": zt_4k * math.hypot(1.0, TONE_HZ / pole),
+        "tia_pole_hz": pole,
+    }, {"zt_sim_4k_ohm": abs(share_in + share_fb), "rf_ratio": ratio}
+
+
+def memory_parameters(folder, zt_sim_ohm):
+    _, text = run_deck("memory", folder)
+    values = printed(text, ["bias_trip_a", "is_error_a", "out_hold_v", "droop_a_per_s", "tau_mem_s"], "memory.sp")
+    if not 0 < values["tau_mem_s"] < 7.8e-6:
+        raise BenchError(f"memory.sp: tau {values['tau_mem_s']:.3g} s is not inside the window")
+    # OUT - VREF = offset + Zt (Iph - Is) in hold, so the offset is what the held error leaves
+    return {
+        "tau_mem_s": values["tau_mem_s"],
+        "is_error_a": values["is_error_a"],
+        "out_offset_v": values["out_hold_v"] + zt_sim_ohm * values["is_error_a"],
+        "droop_a_per_s": values["droop_a_per_s"],
+        "bias_trip_a": values["bias_trip_a"],
+        "bias_delay_s": 0.0,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench at the corner that signoff sets")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    args = parser.parse_args()
+    if not args.folder:
+        print("model: no run folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = Path(args.folder)
+
+    try:
+        lone_copies(folder / "rf_copies.spice")
+        hold, extra = hold_parameters(folder)
+        memory = memory_parameters(folder, extra["zt_sim_4k_ohm"])
+        parameters = {**hold, **memory}
+    except (BenchError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in {**parameters, **extra}.items():
+        print(f"param_{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
