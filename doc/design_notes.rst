@@ -254,3 +254,30 @@ other direction, a light rise, is taken by an lvt PMOS diode with its body on
 vdd, whose body effect keeps it off in normal use. Each clamp sees only the
 few tens of millivolts across R_f outside overload, and the ``clamp`` bench
 finds at most 0.12 nA through both at ff with 27 mV across them.
+
+Sequencer outputs unknown with PD high from power-up
+----------------------------------------------------
+
+The first ``frontend`` bench at the worst phase held its clock high from time
+zero until bgood rose. READY then never rose: d_cosim showed every output of
+pf_seq at its undefined level for the whole run. The flops are reset on a
+rising edge of PD or of the clock, and PD was high from time zero with no
+clock edge, so Icarus never ran their reset branch and they stayed unknown
+after the release. A chip can power up the same way. PD now also gates each
+output directly (SAMPLE high, EMIT and READY low), and the bench clock runs
+freely in power-down and is held only from PD's release to bgood, where no
+flop of pf_seq changes state. The reset test in Icarus starts with PD high
+from time zero, with the clock running and not running.
+
+Clock of the worst-phase bench at the operating point
+-----------------------------------------------------
+
+The bench's clock that restarts on bgood is a NAND gate fed back on itself
+with a delay of half a period. Enabled at the operating point, it has no
+stable state, and ngspice stopped with ``iteration limit reached`` before the
+transient began. The ring is now enabled by bgood alone, which is low at the
+operating point, and an XSPICE gate passes the free-running clock while PD is
+high. The first edge that can see bgood comes 3.95 us after it at tt, ss and
+ff, 45 ns more than a period, because the bridge that senses bgood acts at
+the next accepted time step. The wake figure is therefore up to 0.1 us
+longer than at the true worst phase.

@@ -216,9 +216,14 @@ no part in it. The findings and the runs that now cover them are below.
    * - R21
      - the sequencer never sees the bias.
      - blocks row 5
-     - not built yet: comes with the sequencer's bias-good input
-       (``signoff/pending``).
-     - not run yet.
+     - bgood leaves the analog top and enters pf_seq's release synchroniser
+       as ``bias_ok``. The sequencer holds its reset state until the bias is
+       good and returns to it, READY included, two to three edges after
+       bgood falls.
+     - ``sequencer`` bench (bias_ok early, late and lost); ``latebias``
+       (IREF 40 us late, rows ``late_bias_window`` and
+       ``late_bias_residual``); ``biasloss`` (IREF lost for 40 us inside a
+       hold, rows ``bias_loss_*``).
    * - R22
      - bgood rose at 23% of IREF at ss and 61% at ff.
      - degrades wake
@@ -231,15 +236,19 @@ no part in it. The findings and the runs that now cover them are below.
    * - R23
      - the worst wake is bgood rising just after a clock edge.
      - hides row 5 margin
-     - not built yet: comes with the sequencer's bias-good input.
-     - not run yet.
+     - the ``frontend`` bench's clock runs in power-down, holds high from
+       PD's release until bgood rises and falls half a period later, so the
+       first edge that can see bgood comes a whole period after it. The
+       measurement fails unless that edge is at least 0.98 of a period after
+       bgood.
+     - row ``wake`` from ``frontend`` at every corner.
 
 Smaller points of that review are covered as follows. At ss the PMOS halves
 of T1 and T2 are off and the NMOS halves carry each switch alone, so their
 injection is not cancelled there. The ``frontend`` residual at ss (2.1 mV on
 the extracted core) includes it. If bgood falls inside a hold, the P clamp
-and the TIA overload clamps meet through T2 until the sequencer opens it two
-cycles later. This was not simulated, because the sequencer does not see
-bgood yet, and it stays in ``signoff/pending``. VREF's noise cancels in the
+and the TIA overload clamps meet through T2 until the sequencer opens it,
+two to three edges later. The ``biasloss`` bench runs this case at every
+corner: P stays between -14 and 537 mV, and READY falls 9.8 us after bgood. VREF's noise cancels in the
 held current only in part, because A follows VREF by 1 + C_Y/C_SH, and the
 ``noise`` bench counts it in the bias share.
