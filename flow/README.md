@@ -75,4 +75,4 @@ Figures of `flow/run.sh build/flow` at the present RTL and constraints:
 | hold_slack_ns | 0.1608 | at least 0 |
 | violations | 0 | at most 0 |
 
-The setup figure is set by the 5 ns bound from PD to the SET_B pin of the SAMPLE flop at the slow corner. Flop-to-flop setup slack is about 3903 ns, and the outputs keep at least 17.9 ns of their 20 ns. The hold figure is the synchroniser's second flop at the fast corner. A run takes about 65 s of wall time and 75 s of CPU time (user and system) on two cores, almost all of it in the flow itself.
+The setup figure is set by the 5 ns bound from PD to the SET_B pin of the SAMPLE flop at the slow corner. Flop-to-flop setup slack is about 3903 ns, and the outputs keep at least 17.9 ns of their 20 ns. The hold figure is the synchroniser's second flop at the fast corner. A run takes 60 to 65 s of wall time and 70 to 75 s of CPU time (user and system), almost all of it in the flow itself.
