@@ -2,9 +2,9 @@
 
 The sequencer wakes the front end from power-down and then runs the periodic autozero. It is a small synchronous block with one clock (256 kHz, 3.90625 us period) and is placed as sky130hd standard cells through the stock OpenROAD flow.
 
-PD is an asynchronous active-high reset of every flop. While PD is high, SAMPLE is high and EMIT and READY are low. When PD falls, a two-flop synchroniser releases the rest of the logic on the second rising clock edge, and from then on an 8-bit counter runs freely and wraps every 256 cycles. SAMPLE, EMIT and READY are each driven straight from a flop, so the analog switch drivers never see a decode glitch.
+PD is an asynchronous active-high reset of every flop. While PD is high, SAMPLE is high and EMIT and READY are low. BIAS_OK (bgood from pf_bias) and the release of PD pass together through one two-flop synchroniser, whose first stage samples BIAS_OK while PD is low. The rest of the logic is released on the second rising edge at which PD is low and BIAS_OK high, so the sequencer waits in its reset state for the bias however late IREF arrives. From then on an 8-bit counter runs freely and wraps every 256 cycles. SAMPLE, EMIT and READY are each driven from a flop through one PD gate, so the analog switch drivers never see a decode glitch.
 
-The other flops are also reset by PD itself rather than by the synchroniser. Their D inputs equal their reset values until the synchroniser output rises, so a PD release close to a clock edge can only disturb the first synchroniser flop.
+The other flops are also reset by PD itself rather than by the synchroniser. Their D inputs equal their reset values until the synchroniser output rises, so a PD release or a BIAS_OK edge close to a clock edge can only disturb the first synchroniser flop.
 
 ## Ports
 
@@ -12,13 +12,14 @@ The other flops are also reset by PD itself rather than by the synchroniser. The
 |---|---|---|
 | clk | input | 256 kHz clock from the bench |
 | pd | input | Power-down, asynchronous, active high |
+| bias_ok | input | Bias good (bgood from pf_bias), synchronised with the PD release |
 | sample | output | High during each autozero window, forced after wake and then periodic |
 | emit | output | Gates the emitter, low from one cycle before each window to one cycle after it |
-| ready | output | High once OUT has settled after wake, low only in power-down |
+| ready | output | High once OUT has settled after wake, low in power-down and while the bias is not good |
 
 ## Timing
 
-Edges are counted as rising clock edges after PD falls. The counter value is the one held after that edge.
+Edges are counted as rising clock edges from the first one at which PD is low and BIAS_OK is high, that is after the later of PD's fall and BIAS_OK's rise. The counter value is the one held after that edge.
 
 | Event | Edge | Counter |
 |---|---|---|
@@ -33,7 +34,23 @@ Edges are counted as rising clock edges after PD falls. The counter value is the
 
 The last four rows repeat every 256 cycles (1 ms). In each period SAMPLE is high for 2 cycles (7.8 us) and EMIT is low for 4 cycles and high for 252. READY stays high through the periodic windows.
 
-The wake time depends on where PD falls in the clock period. A release just after an edge gives the worst case of 5 cycles (19.53 us, against the 25 us limit), and a release just before an edge gives 4 cycles (15.63 us). The forced window is at least 3 cycles (11.72 us), longer than a periodic one at every clock phase.
+Edge 1 comes up to one cycle after the bias is good, so SAMPLE falls 3 to 4 cycles (11.72 to 15.63 us) after it and READY rises 4 to 5 cycles (15.63 to 19.53 us) after it. The forced window is therefore longer than a periodic one at every clock phase. The worst wake is the one with the bias good 3 us after PD's release and rising just after a clock edge, which gives 22.53 us against the 25 us limit. With the bias already good, a release just after an edge gives 19.53 us and a release just before an edge 15.63 us.
+
+## Loss of the bias
+
+When BIAS_OK falls with PD low, the sequencer returns to its reset state through the same synchroniser. Edges are counted from the first rising edge that samples BIAS_OK low.
+
+| Edge | Effect |
+|---|---|
+| 1 | Synchroniser first stage clears |
+| 2 | Synchroniser output falls. The outputs still follow the counter at this edge |
+| 3 | Counter at 0, SAMPLE high, EMIT and READY low |
+
+The outputs thus return to reset 2 to 3 cycles (7.8 to 11.7 us) after BIAS_OK falls, READY included. A low pulse of BIAS_OK that no rising edge samples has no effect. Once BIAS_OK is high again, the wake of the timing table starts over with a full forced window. Note that a window can still end at edge 2. For example, if BIAS_OK falls in the first cycle of a periodic window, SAMPLE falls at the end of the window as usual and rises again one cycle later, while EMIT stays low.
+
+## Power-down gating
+
+Each output also passes through a gate on PD (SAMPLE is ORed with PD, EMIT and READY are ANDed with its inverse), so the outputs take their reset values as soon as PD rises. PD and the flop reset move each output the same way, so the gate adds no glitch. The gate also covers power-up. A flop with PD high from time zero only leaves its unknown state at the first rising edge of PD or of the clock, and until then the gate alone defines the outputs. Note that in simulation PD must not fall before that edge, because the counter would then stay unknown for good, while the cells themselves reset on the level of PD.
 
 ## Checks
 
@@ -44,7 +61,18 @@ yosys -p "read_slang rtl/pf_seq.sv; synth -top pf_seq"
 iverilog -g2012 -o build/rtl/pf_seq.vvp rtl/pf_seq.sv
 ```
 
-Note that Icarus shows X on every output until the first rising edge of PD or of the clock with PD high, so a testbench should start with PD low and raise it.
+`benches/sequencer/run.sh` runs the self-checking testbench and the reset test in Icarus, from the project root, and writes into `$SIGNOFF_DIR` (or the folder given as its argument, `build/sequencer` by default). It prints `failures` and `unknown_outputs`, both of which must be 0, and exits non-zero if a bench does not compile, stops with an error, leaves out a figure or makes fewer checks or samples than a whole run.
+
+The testbench (`tb_pf_seq.sv`) models the synchroniser and the counting of the timing table, and it checks every output at every rising clock edge and at every change of PD and BIAS_OK. An output must move exactly when the model moves it, within 1 ns of the event that causes it, and not move otherwise. Each edge is also timed against its reference, with a lower and an upper bound (the forced window 3 to 4 cycles after the bias is good, the wake at most 25 us after PD's release, each periodic window 2 cycles, each period 256 cycles, and the return to reset 2 to 3 cycles after BIAS_OK falls). The cases are a PD release just after and just before an edge, the bias good early, 40 us late and 3 us late just after an edge, the bias lost inside a hold and inside a window, PD raised inside a hold, a periodic window and the forced window, and a PD pulse between two edges. The longest run holds four whole autozero periods after wake. It prints the forced window and the wake of each case:
+
+| Case | Forced window after the bias is good | Wake from PD's release |
+|---|---|---|
+| Bias early, PD released just after an edge | 15.62 us | 19.53 us |
+| Bias early, PD released just before an edge | 11.72 us | 15.63 us |
+| Bias good 40 us after the release | 13.71 us | 57.62 us (17.62 us after the bias) |
+| Bias good 3 us after the release, just after an edge | 15.62 us | 22.53 us |
+
+The reset test (`tb_reset.sv`) holds PD high from time zero, set in its declaration so that it has no edge, and runs two copies of pf_seq, one with its clock running and one with its clock held low for 20 cycles. It samples every output of both copies every 5 ns while PD is high and for 10 cycles after its release, and after every clock edge, and counts each unknown (x or z) value in `unknown_outputs`. The clock of the second copy starts before PD falls, as the gating section requires.
 
 ## Co-simulation model
 
@@ -60,14 +88,14 @@ A bench instantiates the model like this:
 
 ```
 .include $ROOT/benches/cosim/pf_seq_cosim.spice
-xseq vdd 0 clk pd sample emit ready pf_seq_a
+xseq vdd 0 clk pd bias_ok sample emit ready pf_seq_a
 ```
 
 Signoff replaces `$ROOT` with the project root. A plain ngspice run needs ROOT in the environment (ngspice expands it in `.include` paths) or a path relative to the deck. The model expects a `.param vdd` in the bench.
 
 | Pin | Model |
 |---|---|
-| clk, pd | adc_bridge with its threshold at vdd/2 against vss, 1 ns delay |
+| clk, pd, bias_ok | adc_bridge with its threshold at vdd/2 against vss, 1 ns delay |
 | sample, emit, ready | dac_bridge from vss to {vdd} with 1 ns edges, behind 1 kOhm |
 | vdd | Not connected inside the model, and no supply current is modelled |
 
