@@ -4,7 +4,7 @@ CONFIG := signoff/photofront.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all rtl tables layout frontend unit test signoff pending crossings clean
+.PHONY: all rtl tables layout frontend unit test signoff pending crossings model transfer clean
 
 all: rtl layout
 
@@ -35,6 +35,15 @@ signoff: rtl layout
 # crossings of the ranges and the 100-seed mismatch run, outside CI
 crossings: rtl layout
 	benches/crossings/run.sh
+
+# real-number model: wake and the first hold with the gated tone
+model:
+	$(PYTHON) model/simulate.py --out build/model
+	$(PYTHON) model/measure.py zt build/model/photofront.rec
+
+# autozero transfer of the model against the theory, outside CI
+transfer:
+	$(PYTHON) model/transfer.py --out build/transfer
 
 pending:
 	@echo "signoff/pending:"
