@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import measure  # noqa: E402
 from measure import MeasureError, alias_theory, h0_theory, read_record, transfer, transimpedance  # noqa: E402
 from simulate import simulate  # noqa: E402
 from transfer import theory, worst  # noqa: E402
@@ -411,3 +412,14 @@ def test_model_h0_against_theory(tmp_path):
         assert abs(result["h0"] - expected) <= 0.02, tone_hz
         for order, (_, value) in result["aliases"].items():
             assert abs(value - theory(tone_hz, order, result["period"], settings["tia_pole_hz"])) <= 0.02
+
+
+def test_model_waits_for_the_bias(tmp_path):
+    record, settings = simulate(tmp_path, tone_hz=TONE_HZ, stop=0.2e-3, iref_delay=40e-6)
+    columns = np.loadtxt(record, skiprows=1)
+    time, ready, bgood = columns[:, 0], columns[:, 5], columns[:, 8]
+    trip = settings["release_s"] + 40e-6 + 1e-6 * settings["bias_trip_a"] / 10e-6 + settings["bias_delay_s"]
+    assert measure.crossings(time, bgood, 0.5, rising=True)[0] == pytest.approx(trip, abs=0.4e-6)
+    # bgood enters the synchroniser at the next edge, and READY rises four edges later
+    first_edge = math.ceil(trip / CLOCK) * CLOCK
+    assert measure.crossings(time, ready, 0.5, rising=True)[0] == pytest.approx(first_edge + 4 * CLOCK, abs=1e-9)
