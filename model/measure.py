@@ -69,7 +69,7 @@ def read_record(path, tone="tone"):
         if len(row) != len(names):
             raise MeasureError(f"{path}: line {line_number} has {len(row)} fields, the header names {len(names)}")
         if not NUMBER_ROW.fullmatch(line):
-            field = next(field for field in row if not NUMBER_FIELD.fullmatch(field))
+            field = next((field for field in row if not NUMBER_FIELD.fullmatch(field)), line.strip())
             raise MeasureError(f"{path}: line {line_number}: '{field}' is not a number")
         fields.extend(row)
     data = np.array(fields, dtype=float).reshape(len(rows), len(names))

@@ -146,6 +146,40 @@ def test_zt_command_on_model_record(tmp_path):
     assert figures["zt_phase_deg"] == pytest.approx(3.0, abs=0.02)
 
 
+WRDATA_DECK = """model measurement check on a real ngspice wrdata record
+* ideal sources with a known Zt of 98.5 kOhm at -7.3 deg for the gated 4050 Hz tone
+Vsample sample 0 PWL(0 1.8 23.4375u 1.8 23.4385u 0)
+Vready ready 0 PWL(0 0 27.34375u 0 27.34475u 1.8)
+Vemit emit 0 PWL(0 0 27.34375u 0 27.34475u 1.8 1011.71875u 1.8 1011.71975u 0)
+Vvref vref 0 DC 0.476
+Btone 0 tone I = 0.2u*sin(2*pi*4050*time)*v(emit)/1.8
+Vtone tone 0 DC 0
+Bout out 0 V = 0.476 + 1m + 98.5k*0.2u*sin(2*pi*4050*time - 7.3*pi/180)*v(emit)/1.8
+.control
+set num_threads=1
+tran 0.2u 1.1m 0 0.2u
+set wr_singlescale
+set wr_vecnames
+wrdata model.dat v(out) v(vref) v(sample) v(emit) v(ready) i(vtone)
+.endc
+.end
+"""
+
+
+def test_zt_on_a_real_wrdata_record(tmp_path):
+    (tmp_path / "model.cir").write_text(WRDATA_DECK)
+    run = subprocess.run(["ngspice", "-b", "model.cir"], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    path = tmp_path / "model.dat"
+    assert path.read_text().splitlines()[0].split() == ["time", "v(out)", "v(vref)", "v(sample)", "v(emit)",
+                                                         "v(ready)", "i(vtone)"]
+    status, figures, error = run_script("zt", path, "--tone", "i(vtone)", "--tone-hz", TONE_HZ, "--logic-high", 1.8)
+    assert status == 0, error
+    assert figures["zt_kohm"] == pytest.approx(98.5, rel=1e-3)
+    assert figures["zt_phase_deg"] == pytest.approx(ZT_DEG, abs=0.05)
+    assert figures["zt_periods"] == 3
+
+
 def double_output(record):
     record["out"] = record["vref"] + 2 * (record["out"] - record["vref"])
 
