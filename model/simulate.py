@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "tb_photofront.sv", ROOT / "model" / "photofront.sv", ROOT / "rtl" / "pf_seq.sv"]
 RECORD = "photofront.rec"
+ROW = 3.90625e-6 / 5
 
 PARAMETERS = ("vref_v0", "zt_ohm", "tia_pole_hz", "tau_mem_s", "is_error_a", "out_offset_v", "droop_a_per_s",
               "bias_trip_a", "bias_delay_s")
@@ -78,6 +79,12 @@ def simulate(out, parameters=None, idc=20e-6, tone=0.2e-6, tone_hz=4e3, gated=Tr
     echoed = check_echo(output, {**settings, **stimulus})
     if not record.is_file() or record.stat().st_size == 0:
         raise SimulationError(f"the simulation wrote no record in {out}")
+    try:
+        last = float(record.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
+    except (ValueError, IndexError):
+        raise SimulationError(f"{record} has no rows")
+    if last < stop - ROW:
+        raise SimulationError(f"the record ends at {last:g} s, short of {stop:g} s")
     (out / "settings.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in echoed.items()))
     return record, echoed
 
