@@ -23,6 +23,7 @@ SWEEP = (50, 100, 150, 200, 300, 400, 600, 850, 950, 1050, 1200, 1700, 1950, 205
 ORDERS = (-1, 1)
 AUTOZERO_PERIODS = 20
 STOP = 1.1e-3 + AUTOZERO_PERIODS * 1e-3
+# |H_model - H_theory| with both relative to Zt, so 2% of the passband gain
 LIMIT = 0.02
 JOBS = 2
 

@@ -44,7 +44,7 @@ Every parameter can be replaced at time 0 by a plusarg of the same name (`+zt_oh
 | bias_trip_a | 7.6 uA | IREF at which bgood trips |
 | bias_delay_s | 0.5 us | bgood delay after the trip |
 
-The transimpedance is the tia bench's figure at tt, VREF the frontend bench's and the trip the bias bench's 76% of IREF. tau_mem_s is the design value of the memory loop, a little above C_SH/Gm (0.21 us for 20 pF and 95 uS). The pole, the error, the offset and the droop come from the frontend bench at tt on the extracted core. Its tone lags by 0.585 deg at 4 kHz, which puts the pole near 390 kHz. OUT - VREF is 3.46 mV while sampling and 0.44 mV at the start of the hold, so the held current is 30.7 nA above the photocurrent. OUT then rises by 0.49 mV/ms. No bench measures bgood's delay. The 0.5 us default is only bounded by the wake of 19.5 us at tt, for which bgood must be high within 3.1 us of the release of PD. A run at another corner passes that corner's figures with `--param`.
+The transimpedance is the tia bench's figure at tt, VREF the frontend bench's and the trip the bias bench's 76% of IREF. tau_mem_s is the design value of the memory loop, a little above C_SH/Gm (0.21 us for 20 pF and 95 uS). The pole, the error, the offset and the droop come from the frontend bench at tt on the extracted core (commit e93f80a). Its tone lags by 0.585 deg at 4 kHz, which puts the pole near 390 kHz. OUT - VREF is 3.46 mV while sampling and 0.44 mV at the start of the hold, so the held current is 30.7 nA above the photocurrent. OUT then rises by 0.49 mV/ms. No bench measures bgood's delay. The 0.5 us default is only bounded by the wake of 19.5 us at tt, for which bgood must rise within 3.1 us of IREF reaching the trip. A run at another corner passes that corner's figures with `--param`.
 
 ## Running it
 
