@@ -10,12 +10,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 
 from feedback import FEEDBACK_INSTANCES, ModelError, correction_from_run, feedback_parts  # noqa: E402
+from measure import MeasureError, read_record, transimpedance  # noqa: E402
+from simulate import SimulationError, simulate  # noqa: E402
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 TONE_HZ = 4000.0
@@ -109,6 +113,44 @@ def memory_parameters(folder, zt_sim_ohm):
     }
 
 
+# The two sides
+
+def model_transimpedance(folder, parameters):
+    record, _ = simulate(folder / "model", parameters, idc=LIGHT_A, tone=TONE_A, tone_hz=TONE_HZ,
+                         gated=True, stop=1.1e-3)
+    result = transimpedance(read_record(record), TONE_HZ, logic_high=1.0)
+    return cmath.rect(result["zt_ohm"], math.radians(result["zt_phase_deg"]))
+
+
+def column(path, name):
+    with open(path) as handle:
+        names = handle.readline().split()
+    if name not in names:
+        raise BenchError(f"{path} has no column {name}")
+    return read_record(path)["time"], np.loadtxt(path, skiprows=1, usecols=names.index(name))
+
+
+def transistor_transimpedance(folder, vdd):
+    log, _ = run_deck("transient", folder)
+    return shares_transimpedance(folder / "transient.dat", log, vdd)
+
+
+def shares_transimpedance(path, log, vdd):
+    """Zt of the 1.1 ms run, with the share across R_f scaled to the true R_f as the tia bench does."""
+    rf_true, rf_simulated = correction_from_run(log)
+    record = read_record(path)
+    time, summing = column(path, "v(xtop.sum)")
+    if len(time) != len(record["time"]):
+        raise BenchError(f"{path}: the summing node's column is not as long as the others")
+
+    shares = []
+    for out in (summing, record["out"] - summing + record["vref"]):
+        result = transimpedance(dict(record, out=out), TONE_HZ, logic_high=vdd)
+        shares.append(cmath.rect(result["zt_ohm"], math.radians(result["zt_phase_deg"])))
+    share_in, share_fb = shares
+    return share_in + rf_true / rf_simulated * share_fb, share_in + share_fb
+
+
 def main():
     parser = argparse.ArgumentParser(description="model bench at the corner that signoff sets")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
@@ -123,12 +165,27 @@ def main():
         hold, extra = hold_parameters(folder)
         memory = memory_parameters(folder, extra["zt_sim_4k_ohm"])
         parameters = {**hold, **memory}
-    except (BenchError, ModelError) as error:
+        model = model_transimpedance(folder, parameters)
+        transistor, transistor_simulated = transistor_transimpedance(folder, float(os.environ["SIGNOFF_VDD"]))
+    except (BenchError, ModelError, MeasureError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
+        return 2
+    except KeyError as error:
+        print(f"model: the run gives no {error.args[0]}", file=sys.stderr)
         return 2
 
     for name, value in {**parameters, **extra}.items():
         print(f"param_{name} = {value:.7g}")
+    figures = [
+        ("zt_kohm", abs(model) / 1e3),
+        ("zt_phase_deg", math.degrees(cmath.phase(model))),
+        ("zt_transistor_kohm", abs(transistor) / 1e3),
+        ("zt_transistor_sim_kohm", abs(transistor_simulated) / 1e3),
+        ("zt_transistor_phase_deg", math.degrees(cmath.phase(transistor))),
+        ("zt_error_pct", 100 * abs(abs(model) / abs(transistor) - 1)),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
     return 0
 
 
