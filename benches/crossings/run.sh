@@ -6,7 +6,7 @@ cd "$(dirname "$0")/../.."
 
 config=benches/crossings/crossings.toml
 corners="ss_hot ff_low ff_cold tt_rclow tt_rchigh"
-benches="tia memloop memhold settle powerdown u3sweep bias clamp"
+benches="tia memloop memhold settle powerdown u3sweep bias clamp biasloss model"
 out=build/crossings
 mkdir -p $out
 log=$out/crossings.log
