@@ -281,3 +281,16 @@ high. The first edge that can see bgood comes 3.95 us after it at tt, ss and
 ff, 45 ns more than a period, because the bridge that senses bgood acts at
 the next accepted time step. The wake figure is therefore up to 0.1 us
 longer than at the true worst phase.
+
+Model's bias-good trip above full IREF
+--------------------------------------
+
+The model bench takes the IREF at which bgood trips from its memory block
+run, where IREF ramps to 10 uA in 1 us. The first version read the trip as
+IREF at bgood's rise on that ramp, continued past its end. At tt with res and
+cap low, one of the crossings (``make crossings``), bgood rises at 98.7% of
+IREF and only after the ramp has ended, so the trip came out above 10 uA, the
+model's bgood never rose, and its READY never did either. The bench now takes
+a rise after the ramp's end as a trip at the full 10 uA with the rest as
+bgood's delay (``bias_delay_s``), and the model bench meets both of its rows
+there (0.0009% and 83.2 kOhm).

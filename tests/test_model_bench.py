@@ -89,3 +89,13 @@ def test_lone_copies_follow_the_drawn_rf(tmp_path):
     lines = path.read_text().splitlines()
     assert "Xrx rx 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=16.57" in lines
     assert "Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3" in lines
+
+
+@pytest.mark.parametrize("bgood_s, trip, delay", [(0.76e-6, 7.6e-6, 0.0), (1.3e-6, 10e-6, 0.3e-6)])
+def test_bias_trip_on_the_ramp_and_after_it(bgood_s, trip, delay):
+    assert bench.bias_trip(bgood_s) == pytest.approx((trip, delay), abs=1e-15)
+
+
+def test_bgood_before_release_fails():
+    with pytest.raises(bench.BenchError, match="not after it"):
+        bench.bias_trip(-1e-7)

@@ -38,7 +38,7 @@ let out_off = v(out) - v(vref)
 * bgood against the IREF ramp
 let half_vdd = @vvdd[dc]/2
 meas tran t_bgood when v(xfe.bgood)=$&half_vdd rise=1
-let bias_trip_a = 10e-6*(t_bgood - 2e-6)/1e-6
+let bgood_after_release_s = t_bgood - 2e-6
 
 * hold after the forced window: held current, offset of OUT and drift
 meas tran is_hold avg is from=20u to=60u
@@ -55,6 +55,6 @@ let err = abs(is - is_final)
 meas tran t_10 when err=100n cross=last from=64u to=71.79u
 meas tran t_1 when err=10n cross=last from=64u to=71.79u
 let tau_mem_s = (t_1 - t_10)/ln(10)
-print bias_trip_a is_error_a out_hold_v droop_a_per_s tau_mem_s
+print bgood_after_release_s is_error_a out_hold_v droop_a_per_s tau_mem_s
 .endc
 .end

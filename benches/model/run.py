@@ -23,6 +23,8 @@ from simulate import SimulationError, simulate  # noqa: E402
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 TONE_HZ = 4000.0
+IREF_A = 10e-6
+IREF_RAMP_S = 1e-6
 TONE_A = 0.2e-6
 LIGHT_A = 20e-6
 
@@ -99,18 +101,29 @@ def hold_parameters(folder):
 
 def memory_parameters(folder, zt_sim_ohm):
     _, text = run_deck("memory", folder)
-    values = printed(text, ["bias_trip_a", "is_error_a", "out_hold_v", "droop_a_per_s", "tau_mem_s"], "memory.sp")
+    values = printed(text, ["bgood_after_release_s", "is_error_a", "out_hold_v", "droop_a_per_s", "tau_mem_s"],
+                     "memory.sp")
     if not 0 < values["tau_mem_s"] < 7.8e-6:
         raise BenchError(f"memory.sp: tau {values['tau_mem_s']:.3g} s is not inside the window")
+    trip, delay = bias_trip(values["bgood_after_release_s"])
     # OUT - VREF = offset + Zt (Iph - Is) in hold, so the offset is what the held error leaves
     return {
         "tau_mem_s": values["tau_mem_s"],
         "is_error_a": values["is_error_a"],
         "out_offset_v": values["out_hold_v"] + zt_sim_ohm * values["is_error_a"],
         "droop_a_per_s": values["droop_a_per_s"],
-        "bias_trip_a": values["bias_trip_a"],
-        "bias_delay_s": 0.0,
+        "bias_trip_a": trip,
+        "bias_delay_s": delay,
     }
+
+
+def bias_trip(bgood_s):
+    """IREF at bgood's rise on the bench's 1 us ramp, and the delay once IREF is full."""
+    if bgood_s <= 0:
+        raise BenchError(f"memory.sp: bgood rises {bgood_s:.3g} s after PD's release, not after it")
+    if bgood_s <= IREF_RAMP_S:
+        return IREF_A * bgood_s / IREF_RAMP_S, 0.0
+    return IREF_A, bgood_s - IREF_RAMP_S
 
 
 # The two sides
