@@ -42,11 +42,15 @@ def number(text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("extracted", help="spec/values.csv of signoff run signoff/photofront.toml")
-    parser.add_argument("schematic", help="spec/values.csv of signoff sim ... --schematic")
+    parser.add_argument("--extracted", nargs="+", required=True,
+                        help="spec/values.csv of runs with pf_mem extracted, and of the logic benches")
+    parser.add_argument("--schematic", required=True, help="spec/values.csv of signoff sim ... --schematic")
     parser.add_argument("--config", default="signoff/photofront.toml")
     args = parser.parse_args()
-    extracted, schematic = read(args.extracted), read(args.schematic)
+    extracted = {}
+    for path in args.extracted:
+        extracted.update(read(path))
+    schematic = read(args.schematic)
 
     print("| Row | Figure | Limit | Unit | tt | ss | ff |")
     print("|---|---|---|---|---|---|---|")
@@ -66,7 +70,7 @@ def main():
                 parts.append(f"{text} ({where})" if where else text)
             cells.append("<br>".join(parts))
         if not any(cells):
-            sys.exit(f"results_table.py: {args.extracted} has no value of row {name}")
+            sys.exit(f"results_table.py: no run gives a value of row {name}")
         print(f"| {name} | `{figure}` | {limit} | {unit} | " + " | ".join(cells) + " |")
 
 
