@@ -25,7 +25,7 @@ autozero technique", sections 2 and 3), redone for 1.8 V SKY130.
                          +--overload clamps-----------+
                     inn -[U2, ref VREF]---------------+
  pf_bias: IREF -> OTA bias, VREF, bgood     pf_swdrv: SAMPLE, PD -> T1, T2
- pf_seq (SystemVerilog): CLK, PD -> SAMPLE, EMIT, READY
+ pf_seq (SystemVerilog): CLK, PD, BIAS_OK (bgood) -> SAMPLE, EMIT, READY
 ```
 
 The held current rises with A, because U1 is an inverting integrator at Y.
@@ -45,7 +45,8 @@ the review findings with the run that covers each.
 | pf_tg | `cells/pf_tg.spice` | T2, 4/0.5 NMOS with a 2/0.5 PMOS half |
 | pf_swdrv | `cells/pf_swdrv.spice` | break-before-make driver of T1 and T2 |
 | photofront | `cells/photofront.spice` | analog top, connections only |
-| pf_seq | `rtl/pf_seq.sv` | wake and autozero sequencer (see `rtl/README.md`) |
+| pf_seq | `rtl/pf_seq.sv` | wake and autozero sequencer with the bias-good input (see `rtl/README.md`), placed and routed by `flow/run.sh` (see `flow/README.md`) |
+| model | `model/photofront.sv` | real-number model of the front end around pf_seq, for Icarus (see `model/README.md`) |
 
 Sizes come from the gm/ID tables in `sizing/` (see `sizing/README.md`).
 
@@ -65,14 +66,11 @@ vss, 87 fF on Y). `layout/plot.py` draws `doc/pf_mem_layout.png`.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-23
-at commit b79aa14 (`signoff run signoff/photofront.toml`, its `spec/values.csv`) at the locked
-corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff
-(1.98 V, 85 C, res and cap low). pf_mem is simulated there as drawn and
-extracted (C only), and the other blocks as schematics with junction areas
-and estimated wire loads, so signoff labels each row "schematic". The
-transimpedance and tone carry the kit's tempco of res_xhigh_po, which
-ngspice drops. The real-number model is not built yet.
+The datasheet, `doc/datasheet.md`, gives the pins, the operating conditions,
+the timing of wake and autozero, every row at tt, ss and ff with the
+schematic and the extracted figure side by side, the model against the
+transistors, the autozero transfer and the layouts. The main figures, with
+pf_mem drawn and extracted, from the runs that the datasheet names:
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -81,46 +79,20 @@ ngspice drops. The real-number model is not built yet.
 | transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.5 | 121.4 | 80.0 |
 | TIA phase margin (deg) | at least 55 | 83.8 | 84.2 | 83.2 |
 | memory loop phase margin, sampling (deg) | at least 50 | 69.0 | 75.8 | 59.9 |
-| memory hold loop phase margin (deg) | at least 50 | 72.7 | 73.9 | 72.1 |
 | settling to 1/1000, both directions (us) | at most 4, ss | | 1.26 | |
-| wake to READY (us) | at most 25 | 19.5 | 19.5 | 19.5 |
+| wake to READY, worst clock phase (us) | at most 25 | 20.5 | 20.6 | 20.6 |
 | active current (uA) | at most 250, tt | 171.4 | | |
 | power-down current (uA) | at most 1 | 0.003 | 0.0005 | 0.51 |
 | mismatch yield, 20 samples | at least 0.95, ss | | 1.0 | |
+| model against transistors, Zt at 4 kHz (%) | at most 5 | 0.0005 | 0.004 | 0.009 |
 | input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 48.4 | 45.3 | 51.5 |
 
-Rows 1, 4 and 7 of the specification are judged on the extracted core. The
-same benches with every block as a schematic (`signoff sim
-signoff/photofront.toml frontend settle inject --schematic`, same commit)
-give these figures beside them:
-
-| Row | Limit | Corner | Schematic | Extracted pf_mem |
-|---|---|---|---|---|
-| DC residual over the first hold (mV) | at most 25 | tt | 0.90 | 0.85 |
-| | | ss | 2.13 | 2.14 |
-| | | ff | 3.57 | 3.43 |
-| settling to 1/1000, both directions (us) | at most 4 | ss | 1.21 | 1.26 |
-| mismatch yield, 20 samples | at least 0.95 | ss | 1.0 | 1.0 |
-
-`signoff run signoff/pf_mem.toml` gives 1.26 us of settling at ss on the
-extracted core alone, and `make crossings` found a yield of 1.0 over 100
-fixed seeds of `inject` at ss (`doc/crossings.rst`).
-
-The project's own rows hold the plan's levels on the same run. The worst of
-each over the three corners is: headroom of tails and mirrors 264 mV (ss),
-U3's Gm at 20 uA 84.5 uS (ss), its range 32.8 uA (ss) and its tail margin
-135 mV (ss), settling after a light step inside the hold 1.56 us (ff), the
-residual through a pattern of five light levels 3.17 mV (ff), droop over the
-hold 0.30 mV (tt), P within 243 mV of VREF when a light step overloads the
-TIA (ss), bias-good at 75.6% of IREF (ss) and under 92.8% at both ends of the
-temperature range, and 0.12 nA through the overload clamps (ff).
-
-The noise stretch row is not met. The `noise` bench prints the figure and each
-block's share: U1 gives 72% (mostly its NMOS mirrors, whose noise reaches the
-held current through U3's Gm), U3 25% and the reference mirrors 2%. Rows not
-built yet (the model's agreement, the sequencer's bench and flow), the parts
-still to come and the misses found at the crossings are listed in
-`signoff/pending`, which CI prints.
+The sequencer's self-checking bench and reset test find no failure and no
+unknown output, and the routed pf_seq has 4.2 ns of setup and 0.16 ns of hold
+slack at the slow and fast corners with a 5% derate, with no violation. The
+noise stretch row is not met. What is still open, including the misses found
+at the crossings of the ranges, is listed in `signoff/pending`, which CI
+prints.
 
 ## Commands
 
@@ -146,11 +118,19 @@ an hour, so they stay outside CI and write `doc/crossings.rst`:
 make crossings
 ```
 
+The real-number model runs the wake and first hold with its typical
+parameters (`make model`), and its autozero transfer from 50 Hz to 10 kHz is
+compared with the theory outside CI (`make transfer`, about a minute). The
+datasheet's plots are drawn by the scripts in `doc/plots/` from the records
+and `spec/values.csv` files that the datasheet names.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys,
 python3 with numpy, pytest and gdstk, Magic, Netgen and KLayout (for the
-drawn core's DRC and LVS), the SKY130 PDK in `$PDK_ROOT`, and `signoff`,
-the project's sign-off command. Only a last line of SIGNOFF PASS from
+drawn core's DRC and LVS), OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME` (for pf_seq), the SKY130 PDK in `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. The plot scripts also need matplotlib, which
+CI does not run. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
