@@ -18,8 +18,8 @@ Rref iref 0 10meg
 * PD's release it holds high until bgood rises, then falls half a period later,
 * so the first rising edge that can see bgood comes a whole period after it. No
 * flop changes state while PD and bias_ok are low, so the held clock changes
-* nothing else. The ring of one NAND gate is stopped at the operating point,
-* where it would not settle.
+* nothing else. The ring of one NAND gate runs only once bgood is high,
+* because at the operating point it has no stable state.
 Vfree freesrc 0 PULSE(0 {vdd} 0 {edge} {edge} {tclk/2-edge} {tclk})
 Asense [%vd(bgood 0) %vd(pd 0) %vd(freesrc 0)] [bgood_d pd_d free_d] clock_sense
 .model clock_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
