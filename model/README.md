@@ -139,6 +139,10 @@ The worst deviation is 0.0159 (n = -1 at 600 Hz), within the 0.02 limit. Almost 
 
 With the tone gated by EMIT, the memory samples the DC alone and the hold passes the tone at Zt. `make model` runs wake and the first hold at 4 kHz and gives 98.47 kOhm at -0.64 deg. The pole alone gives 98.49 kOhm at -0.59 deg, and the rest is mostly the onset of the tone at READY's rise, which the span includes.
 
+## The model bench
+
+In sign-off the model runs with parameters from the corner itself. The `model` bench (`benches/model/run.py`, a command bench of `signoff/photofront.toml`) simulates two block runs through signoff's header and netlists: an `.ac` of the TIA in hold at 20 uA gives Zt at 4 kHz (with the kit's tempco of res_xhigh_po on the share across R_f) and the pole 3 dB under it, and a transient with bench-driven switching gives the memory's time constant, held-current error, offset, droop and the IREF at which bgood rises (or its delay, if it rises only after IREF's ramp). It then runs the model with the gated 4 kHz tone and a 1.1 ms transient of the whole analog top with PD, SAMPLE and EMIT from bench sources, measures both with `measure.py zt`, and prints `zt_kohm` (the model), `zt_transistor_kohm` and `zt_error_pct`. The defaults above are used only by `make model` and `make transfer`.
+
 ## Tests
 
 `tests/test_model_measure.py` checks the measurement on synthetic records with known answers in both record layouts, on uneven rows with doubled edges, with tones off multiples of 1 kHz. Each test asserts tightly enough that a factor of 2, a swapped sign and an edge taken from the wrong signal all fail. It also checks the theory against a brute-force Fourier integral of a sampled tone, the refusal of bad records and spans, and the worst point of the sweep in both orders. Five short runs of the model in Icarus check H0 and the terms n = -1 and +1 at 1.3, 2.7 and 4.7 kHz against the theory within 0.02, Zt and its phase with overridden parameters, and a wake with IREF 40 us late. A missing Icarus fails these tests.
