@@ -1,12 +1,12 @@
 #!/bin/bash
-# Sequencer testbench and reset test in Icarus, run from the project root
+# Sequencer testbench around the model and reset test in Icarus, run from the project root
 set -euo pipefail
 
 out=${1:-${SIGNOFF_DIR:-build/sequencer}}
 mkdir -p "$out"
 
 # A run that stops early makes fewer checks or samples than these
-checks_expected=14431
+checks_expected=16992
 samples_expected=196350
 
 fail() {
@@ -19,10 +19,11 @@ figure() {
 }
 
 # Compile
-for bench in tb_pf_seq tb_reset; do
-    iverilog -g2012 -Wall -o "$out/$bench.vvp" -s $bench benches/sequencer/$bench.sv rtl/pf_seq.sv ||
-        fail "$bench does not compile"
-done
+iverilog -g2012 -Wall -o "$out/tb_pf_seq.vvp" -s tb_pf_seq \
+    benches/sequencer/tb_pf_seq.sv model/photofront.sv rtl/pf_seq.sv ||
+    fail "tb_pf_seq does not compile"
+iverilog -g2012 -Wall -o "$out/tb_reset.vvp" -s tb_reset benches/sequencer/tb_reset.sv rtl/pf_seq.sv ||
+    fail "tb_reset does not compile"
 
 # Run
 for bench in tb_pf_seq tb_reset; do

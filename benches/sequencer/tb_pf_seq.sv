@@ -1,16 +1,21 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of pf_seq
+// Self-checking testbench of pf_seq inside the real-number model of the front end
 module tb_pf_seq;
 
-    localparam real Period     = 3906.25;  // ns, 256 kHz
-    localparam int  Cycles     = 256;
-    localparam real Skew       = 2.0;      // ns, "just before" or "just after" an edge
-    localparam real DelayMax   = 1.0;      // ns from an event to the output edge it causes
-    localparam real ForcedMin  = 11700.0;  // ns of forced window after the bias is good
-    localparam real WakeMax    = 25000.0;  // ns from PD release to READY
-    localparam real BiasDelay  = 3000.0;   // ns, latest bias good for which WakeMax applies
-    localparam int  EdgeLimit  = 2000;
+    localparam real Period         = 3906.25;   // ns, 256 kHz
+    localparam int  Cycles         = 256;
+    localparam real Skew           = 2.0;       // ns, "just before" or "just after" an edge
+    localparam real DelayMax       = 1.0;       // ns from an event to the output edge it causes
+    localparam real ForcedMin      = 11700.0;   // ns of forced window after the bias is good
+    localparam real WakeMax        = 25000.0;   // ns from PD release to READY
+    localparam real BiasDelay      = 3000.0;    // ns, latest bias good for which WakeMax applies
+    localparam int  EdgeLimit      = 2000;
+    localparam real StepNs         = 20.0;      // the model's fixed step
+    localparam real IrefNominal    = 10e-6;
+    localparam real Photocurrent   = 20e-6;
+    localparam real ReadyErrorMax  = 5e-3;      // V, OUT - VREF while READY is high
+    localparam real WindowErrorMax = 10e-6;     // V, OUT - VREF - offset as a window ends
 
     localparam logic [2:0] Reset = 3'b001;  // {ready, emit, sample}
 
@@ -18,11 +23,13 @@ module tb_pf_seq;
 
     logic clk = 1'b0;
     logic pd = 1'b1;
-    logic bias_ok = 1'b0;
-    logic sample, emit, ready;
+    real  iph_a = Photocurrent;
+    real  iref_a = IrefNominal;
+    logic sample, emit, ready, bgood;
+    real  out_v, vref_v;
     logic [2:0] outputs;
 
-    pf_seq dut (.clk, .pd, .bias_ok, .sample, .emit, .ready);
+    photofront_model dut (.clk, .pd, .iph_a, .iref_a, .sample, .emit, .ready, .bgood, .out_v, .vref_v);
 
     assign outputs = {ready, emit, sample};
 
@@ -41,12 +48,13 @@ module tb_pf_seq;
     cause_t     opened_by = ByInput;
     int         opened_phase = -1;
     string      window_case = "power-up";
+    bit         watching = 1'b0;
 
     function automatic void check(input bit ok, input string what);
         checks++;
         if (!ok) begin
             failures++;
-            $display("FAIL %0.3f us [%s] %s", opened_at / 1000.0, window_case, what);
+            $display("FAIL %0.3f us [%s] %s", $realtime / 1000.0, window_case, what);
         end
     endfunction
 
@@ -86,7 +94,7 @@ module tb_pf_seq;
 
     // Windows
     // Each window runs from one event that may move an output (a rising clock
-    // edge or a change of PD or BIAS_OK) up to the next one, and it is checked
+    // edge or a change of PD or bgood) up to the next one, and it is checked
     // just before that next event acts, so the DUT never races the check.
     task automatic open_window(input logic [2:0] snapshot, input logic [2:0] next,
                                input cause_t cause, input int phase);
@@ -114,7 +122,7 @@ module tb_pf_seq;
 
         case (opened_by)
             ByPowerDown: check_span({label, " after PD rose"}, present, pd_rose_at, at, 0.0, DelayMax);
-            ByLoss:      check_span({label, " after BIAS_OK fell"}, present, bias_fell_at, at,
+            ByLoss:      check_span({label, " after bgood fell"}, present, bias_fell_at, at,
                                     2 * Period, 3 * Period);
             ByEdge: begin
                 check_span({label, " after its clock edge"}, present, opened_at, at, 0.0, DelayMax);
@@ -161,7 +169,9 @@ module tb_pf_seq;
                                4 * Period, 5 * Period);
                     check_span("READY after SAMPLE fell", present, sample_fell_at, at,
                                Period - DelayMax, Period + DelayMax);
-                    if (good_at - pd_fell_at <= BiasDelay + DelayMax)
+                    // bgood only moves on the model's grid, so the worst-phase
+                    // case lands up to one step past BiasDelay.
+                    if (good_at - pd_fell_at <= BiasDelay + StepNs)
                         check_span("wake from PD release", present, pd_fell_at, at, 4 * Period, WakeMax);
                     if (present) $display("wake %0.3f us after PD fell, %0.3f us after the bias was good [%s]",
                                           (at - pd_fell_at) / 1000.0, (at - good_at) / 1000.0, window_case);
@@ -184,8 +194,41 @@ module tb_pf_seq;
         end
     endtask
 
+    // Checks on OUT
+    // These run at rising edges, which always fall between two steps of the
+    // model, so OUT and VREF are stable while they are read.
+    real ready_error_worst = 0.0;
+    real window_error_worst = 0.0;
+    int  ready_samples = 0;
+    int  window_ends = 0;
+
+    task automatic check_out(input logic [2:0] next);
+        real error;
+
+        if (pd !== 1'b0 || bgood !== 1'b1) return;
+
+        if (ready === 1'b1) begin
+            error = out_v - vref_v;
+            if (error < 0) error = -error;
+            if (error > ready_error_worst) ready_error_worst = error;
+            ready_samples++;
+            check(error <= ReadyErrorMax,
+                  $sformatf("OUT - VREF is %0.3f mV with READY high", (out_v - vref_v) * 1e3));
+        end
+
+        if (sample === 1'b1 && next[0] === 1'b0) begin
+            error = out_v - vref_v - dut.offset;
+            if (error < 0) error = -error;
+            if (error > window_error_worst) window_error_worst = error;
+            window_ends++;
+            check(error <= WindowErrorMax,
+                  $sformatf("OUT - VREF - offset is %0.3f uV as SAMPLE falls",
+                            (out_v - vref_v - dut.offset) * 1e6));
+        end
+    endtask
+
     // Plan model
-    // The synchroniser takes PD low and BIAS_OK high together. The outputs at
+    // The synchroniser takes PD low and bgood high together. The outputs at
     // each edge follow its output as it stood before that edge, counted in
     // cycles (phase) from the edge at which it rose.
     bit   first_stage = 1'b0;
@@ -216,7 +259,7 @@ module tb_pf_seq;
         was_live = live;
         live = released;
         released = first_stage;
-        first_stage = !pd && bias_ok;
+        first_stage = !pd && bgood;
         if (released && !live) begin
             release_edge = edge_count;
             release_at = $realtime;
@@ -233,22 +276,48 @@ module tb_pf_seq;
             cause = was_live ? ByLoss : ByEdge;
             periods = 0;
         end
+        check_out(next);
         open_window(outputs, next, cause, current_phase);
         -> edge_done;
     end
 
+    // bgood as BIAS_OK
+    // The model moves bgood at its own steps, which never fall on a clock edge
+    // (edges sit 0.625 ns or more off the 20 ns grid).
+    always @(bgood) if (watching) begin
+        logic [2:0] snapshot;
+        close_window();
+        snapshot = outputs;
+        if (bgood === 1'b1 && pd === 1'b0) good_at = $realtime;
+        if (bgood !== 1'b1) bias_fell_at = $realtime;
+        open_window(snapshot, expected, ByInput, current_phase);
+    end
+
     // Stimulus
-    function automatic void check_clear_of_edge();
+    // PD and IREF move halfway between steps where they can, and never within
+    // 1 ns of a step, so the model sees each change at a known step.
+    function automatic real offset_in(input real at, input real span);
+        return at - span * $floor(at / span);
+    endfunction
+
+    function automatic bit near_step(input real at);
         real offset;
-        offset = $realtime - Period / 2;
-        offset = offset - Period * $floor(offset / Period);
+        offset = offset_in(at, StepNs);
+        return offset < Skew / 2 || offset > StepNs - Skew / 2;
+    endfunction
+
+    function automatic void check_clear();
+        real offset;
+        offset = offset_in($realtime - Period / 2, Period);
         if (offset < Skew / 2 || offset > Period - Skew / 2)
             $fatal(1, "stimulus at %0.3f us lands on a clock edge", $realtime / 1000.0);
+        if (near_step($realtime))
+            $fatal(1, "stimulus at %0.3f us lands on a step of the model", $realtime / 1000.0);
     endfunction
 
     task automatic drive_pd(input logic level);
         logic [2:0] snapshot;
-        check_clear_of_edge();
+        check_clear();
         close_window();
         snapshot = outputs;
         pd = level;
@@ -262,24 +331,30 @@ module tb_pf_seq;
             open_window(snapshot, Reset, ByPowerDown, -1);
         end else begin
             pd_fell_at = $realtime;
-            if (bias_ok) good_at = $realtime;
+            if (bgood === 1'b1) good_at = $realtime;
             open_window(snapshot, expected, ByInput, current_phase);
         end
     endtask
 
-    task automatic drive_bias(input logic level);
-        logic [2:0] snapshot;
-        check_clear_of_edge();
-        close_window();
-        snapshot = outputs;
-        bias_ok = level;
-        if (level && !pd) good_at = $realtime;
-        if (!level) bias_fell_at = $realtime;
-        open_window(snapshot, expected, ByInput, current_phase);
+    task automatic drive_iref(input real amps);
+        check_clear();
+        iref_a = amps;
     endtask
 
+    task automatic wait_clear(input real delay);
+        if (near_step($realtime + delay)) delay += StepNs / 2;
+        #(delay);
+    endtask
+
+    task automatic wait_until(input real at);
+        if (at <= $realtime) $fatal(1, "stimulus planned at %0.3f us is already past", at / 1000.0);
+        #(at - $realtime);
+    endtask
+
+    // A drive close to an edge moves on to a later edge rather than onto a step.
     task automatic after_edges(input int count, input real offset);
         repeat (count) @(edge_done);
+        while (near_step($realtime + offset)) @(edge_done);
         #(offset);
     endtask
 
@@ -291,17 +366,55 @@ module tb_pf_seq;
             waited++;
             if (waited > EdgeLimit) $fatal(1, "phase %0d not reached in %0d edges", phase, EdgeLimit);
         end while (current_phase != phase);
-        #(offset);
+        wait_clear(offset);
     endtask
+
+    // Placing bgood
+    // bgood rises at the first step that has seen IREF at or above the trip,
+    // with PD low, for the model's delay. The delay is compared in seconds, so
+    // it rounds to 25 or 26 steps depending on the absolute time, and some
+    // steps cannot be reached at all. We therefore redo the model's own
+    // arithmetic to find the step that starts the count, and take the first
+    // edge that has a step within Skew on the wanted side and reachable.
+    function automatic real good_from(input real trip_at);
+        real at;
+        at = trip_at;
+        while (at * 1e-9 - trip_at * 1e-9 < dut.delay) at += StepNs;
+        return at;
+    endfunction
+
+    task automatic place_good(input bit after, input real earliest, output real good_step,
+                              output real trip_step);
+        real edge_at;
+        edge_at = Period / 2 + Period * $ceil((earliest - Period / 2) / Period);
+        for (int tries = 0; tries < 64; tries++) begin
+            good_step = StepNs * $floor(edge_at / StepNs) + (after ? StepNs : 0.0);
+            if ((after ? good_step - edge_at : edge_at - good_step) < Skew) begin
+                trip_step = good_step;
+                while (good_from(trip_step) > good_step) trip_step -= StepNs;
+                if (good_from(trip_step) == good_step && trip_step - StepNs > earliest) return;
+            end
+            edge_at += Period;
+        end
+        $fatal(1, "no edge after %0.3f us lets bgood rise just %s it", earliest / 1000.0,
+               after ? "after" : "before");
+    endtask
+
+    task automatic expect_good(input real good_step);
+        wait_until(good_step + StepNs / 2);
+        check(bgood === 1'b1 && good_at == good_step,
+              $sformatf("bgood rose at %0.4f us, placed at %0.4f us", good_at / 1000.0, good_step / 1000.0));
+    endtask
+
+    real good_step, trip_step;
 
     initial begin
         #(Skew);
+        watching = 1'b1;
         open_window(outputs, Reset, ByInput, -1);
 
-        after_edges(2, Period / 2);
-        case_name = "bias early, PD released just after an edge";
-        drive_bias(1'b1);
         after_edges(2, Skew);
+        case_name = "IREF early, PD released just after an edge";
         drive_pd(1'b0);
 
         at_phase(4 * Cycles + 80, Period / 3);
@@ -309,11 +422,19 @@ module tb_pf_seq;
         drive_pd(1'b1);
 
         after_edges(3, Period - Skew);
-        case_name = "PD released just before an edge";
+        case_name = "IREF early, PD released just before an edge";
         drive_pd(1'b0);
 
         at_phase(Cycles, Period / 2);
         case_name = "PD inside a window";
+        drive_pd(1'b1);
+
+        case_name = "IREF early, bias good just before an edge";
+        place_good(1'b0, $realtime + 2 * Period, good_step, trip_step);
+        wait_until(trip_step - StepNs / 2);
+        drive_pd(1'b0);
+        expect_good(good_step);
+        at_phase(8, Period / 2);
         drive_pd(1'b1);
 
         after_edges(3, Period / 2);
@@ -327,40 +448,44 @@ module tb_pf_seq;
         drive_pd(1'b0);
         at_phase(40, Period / 4);
         drive_pd(1'b1);
-        #(Period / 2);
+        wait_clear(Period / 2);
         drive_pd(1'b0);
         at_phase(8, Period / 2);
         drive_pd(1'b1);
 
         after_edges(2, Period / 2);
-        case_name = "bias 40 us late";
-        drive_bias(1'b0);
+        case_name = "IREF 40 us late";
+        drive_iref(0.0);
         after_edges(2, Period / 4);
         drive_pd(1'b0);
-        #40000.0;
-        drive_bias(1'b1);
+        wait_clear(40000.0);
+        drive_iref(IrefNominal);
         at_phase(Cycles + 8, Period / 2);
         drive_pd(1'b1);
 
+        // PD is released half a step more than BiasDelay ahead of bgood, so
+        // the bias comes good at least 3 us late at the worst phase.
         after_edges(2, Period / 2);
-        case_name = "bias 3 us late, just after an edge";
-        drive_bias(1'b0);
-        after_edges(2, Period + Skew - BiasDelay);
+        case_name = "IREF 3 us late, bias good just after an edge";
+        drive_iref(0.0);
+        place_good(1'b1, $realtime + BiasDelay + 2 * Period, good_step, trip_step);
+        wait_until(good_step - BiasDelay - StepNs / 2);
         drive_pd(1'b0);
-        #(BiasDelay);
-        drive_bias(1'b1);
+        wait_until(trip_step - StepNs / 2);
+        drive_iref(IrefNominal);
+        expect_good(good_step);
 
         at_phase(100, Period / 3);
-        case_name = "bias lost inside a hold";
-        drive_bias(1'b0);
-        #20000.0;
-        drive_bias(1'b1);
+        case_name = "IREF lost inside a hold";
+        drive_iref(0.0);
+        wait_clear(20000.0);
+        drive_iref(IrefNominal);
 
         at_phase(Cycles, Period / 2);
-        case_name = "bias lost inside a window";
-        drive_bias(1'b0);
-        #10000.0;
-        drive_bias(1'b1);
+        case_name = "IREF lost inside a window";
+        drive_iref(0.0);
+        wait_clear(10000.0);
+        drive_iref(IrefNominal);
         at_phase(Cycles + 8, Period / 2);
         drive_pd(1'b1);
 
@@ -369,7 +494,14 @@ module tb_pf_seq;
         close_window();
         check(longest_periods >= 3,
               $sformatf("%0d whole autozero periods in one run, expected at least 3", longest_periods));
+        check(ready_samples > 0 && window_ends > 0,
+              $sformatf("OUT checked at %0d edges with READY high and %0d window ends",
+                        ready_samples, window_ends));
 
+        $display("OUT within %0.3f mV of VREF at %0d edges with READY high", ready_error_worst * 1e3,
+                 ready_samples);
+        $display("OUT within %0.3f uV of VREF + offset at %0d window ends", window_error_worst * 1e6,
+                 window_ends);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -74,6 +74,8 @@ PD is released 20 ns after the second rising clock edge, as in the frontend benc
 | tone | A | the tone's own current, gated if the tone is |
 | pd, bgood | 0 or 1 | power-down and bias good |
 
+The sequencer's testbench (`benches/sequencer/tb_pf_seq.sv`) also places the model, without `simulate.py`. It drives PD and IREF itself and follows bgood as BIAS_OK. It reads the model's `delay` and `offset` variables through the hierarchy, to place bgood on the step grid and to check OUT at the end of each window, so these two names must be kept.
+
 ## Measurement
 
 `measure.py` reads the model's record and the transistor bench's ngspice `wrdata` record alike. A header with `v(out)` selects the ngspice names (`v(out)`, `v(vref)`, `v(sample)`, `v(emit)`, `v(ready)`). The tone's current is named with `--tone`, and `--logic-high` gives the high level of the logic columns (1 for the model, the supply for ngspice). Edges are taken at half of it. A missing, empty or unreadable record, a missing column, a field that is not a finite number and a time that steps back all fail with exit status 2 and print no figure.

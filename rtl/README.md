@@ -61,16 +61,23 @@ yosys -p "read_slang rtl/pf_seq.sv; synth -top pf_seq"
 iverilog -g2012 -o build/rtl/pf_seq.vvp rtl/pf_seq.sv
 ```
 
-`benches/sequencer/run.sh` runs the self-checking testbench and the reset test in Icarus, from the project root, and writes into `$SIGNOFF_DIR` (or the folder given as its argument, `build/sequencer` by default). It prints `failures` and `unknown_outputs`, both of which must be 0, and exits non-zero if a bench does not compile, stops with an error, leaves out a figure or makes fewer checks or samples than a whole run.
+`benches/sequencer/run.sh` runs the self-checking testbench (compiled with the model and pf_seq) and the reset test (pf_seq alone) in Icarus, from the project root, and writes into `$SIGNOFF_DIR` (or the folder given as its argument, `build/sequencer` by default). It prints `failures` and `unknown_outputs`, both of which must be 0, and exits non-zero if a bench does not compile, stops with an error, leaves out a figure or makes fewer checks or samples than a whole run.
 
-The testbench (`tb_pf_seq.sv`) models the synchroniser and the counting of the timing table, and it checks every output at every rising clock edge and at every change of PD and BIAS_OK. An output must move exactly when the model moves it, within 1 ns of the event that causes it, and not move otherwise. Each edge is also timed against its reference, with a lower and an upper bound (the forced window 3 to 4 cycles after the bias is good, the wake at most 25 us after PD's release, each periodic window 2 cycles, each period 256 cycles, and the return to reset 2 to 3 cycles after BIAS_OK falls). The cases are a PD release just after and just before an edge, the bias good early, 40 us late and 3 us late just after an edge, the bias lost inside a hold and inside a window, PD raised inside a hold, a periodic window and the forced window, and a PD pulse between two edges. The longest run holds four whole autozero periods after wake. It prints the forced window and the wake of each case:
+The testbench (`tb_pf_seq.sv`) runs pf_seq inside the real-number model of the front end (`photofront_model`, described in `model/README.md`) at the model's defaults, with a constant 20 uA photocurrent. BIAS_OK is therefore the model's bgood, and the bench moves the bias only through IREF (10 uA, or 0 for a late or lost bias). The bench models the synchroniser and the counting of the timing table with bgood as BIAS_OK, and it checks every output at every rising clock edge and at every change of PD and bgood. An output must move exactly when the plan of the bench moves it, within 1 ns of the event that causes it, and not move otherwise. Each edge is also timed against its reference, with a lower and an upper bound (the forced window 3 to 4 cycles after bgood rises, the wake at most 25 us after PD's release, each periodic window 2 cycles, each period 256 cycles, and the return to reset 2 to 3 cycles after bgood falls).
 
-| Case | Forced window after the bias is good | Wake from PD's release |
+Two further checks need the model. At every rising edge where SAMPLE falls with bgood high, OUT must be within 10 uV of VREF plus the TIA's offset. At every rising edge with READY and bgood high, OUT must be within 5 mV of VREF. With READY high the largest error is the offset itself (3.46 mV), which OUT shows during every periodic window.
+
+The model resets bgood in power-down and raises it 0.5 us after the release at the earliest, so PD's release never meets an edge of the synchroniser with the bias already good. With IREF early, both PD phases therefore give the same wake, and the shortest forced window comes from a separate case with bgood placed just before an edge. bgood moves only at the model's 20 ns steps, which no clock edge meets (the edges lie at least 0.625 ns off that grid). It rises once the model's delay has passed from the first step that sees IREF above the trip with PD low. The model compares that delay in seconds, so it takes 25 or 26 steps depending on the absolute time. To place bgood just before or just after an edge, the bench repeats the model's arithmetic, takes the first edge with a reachable step less than 2 ns from it on the wanted side, and releases PD or raises IREF half a step ahead of the step that starts the count. It then checks that bgood rose at the planned step. Every other change of PD or IREF is kept at least 1 ns away from a step and from a rising edge.
+
+The cases are PD released just after and just before an edge with IREF early, bgood just before an edge with IREF early, IREF 40 us late, IREF late with bgood 3.01 us after PD's release and just after an edge, IREF lost for 20 us inside a hold and for 10 us inside a window, PD raised inside a hold, a periodic window and the forced window, and a PD pulse between two edges. The longest run holds four whole autozero periods after wake. The bench prints the forced window and the wake of each case:
+
+| Case | Forced window after bgood | Wake from PD's release |
 |---|---|---|
-| Bias early, PD released just after an edge | 15.62 us | 19.53 us |
-| Bias early, PD released just before an edge | 11.72 us | 15.63 us |
-| Bias good 40 us after the release | 13.71 us | 57.62 us (17.62 us after the bias) |
-| Bias good 3 us after the release, just after an edge | 15.62 us | 22.53 us |
+| IREF early, PD released just after an edge | 15.10 us | 19.53 us |
+| IREF early, PD released just before an edge | 15.10 us | 19.53 us |
+| IREF early, bgood just before an edge | 11.72 us | 16.14 us (15.63 us after bgood) |
+| IREF 40 us after the release | 13.20 us | 57.62 us (17.10 us after bgood) |
+| IREF late, bgood 3.01 us after the release and just after an edge | 15.62 us | 22.54 us |
 
 The reset test (`tb_reset.sv`) holds PD high from time zero, set in its declaration so that it has no edge, and runs two copies of pf_seq, one with its clock running and one with its clock held low for 20 cycles. It samples every output of both copies every 5 ns while PD is high and for 10 cycles after its release, and after every clock edge, and counts each unknown (x or z) value in `unknown_outputs`. The clock of the second copy starts before PD falls, as the gating section requires.
 
