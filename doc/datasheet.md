@@ -97,7 +97,7 @@ signoff/photofront.toml tia memloop memhold settle powerdown frontend
 latebias biasloss pattern inject noise u3sweep bias clamp model -j 3` on
 commit 336f580, the schematic figures from the same command with
 `--schematic`, and the logic rows from `signoff sim signoff/photofront.toml
-sequencer` on commit 320e5af and `flow` on commit 33c8629. The table was made by
+sequencer` on commit 522d57a and `flow` on commit 33c8629. The table was made by
 `doc/plots/results_table.py` from those runs' `spec/values.csv`. Corners are
 tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C,
 res and cap low). The model bench's bgood trip was changed after commit
