@@ -12,13 +12,21 @@ mkdir -p $out
 log=$out/crossings.log
 : > $log
 
+# one job per crossing, each with its own log, joined in order afterwards
 for corner in $corners; do
-    for bench in $benches; do
-        echo "== $bench $corner" >> $log
-        # a bench that fails to run still leaves its reason in the log
-        signoff sim $config $bench --corner $corner --out $out/$corner.$bench >> $log 2>&1 ||
-            echo "signoff sim exited $?" >> $log
-    done
+    (
+        : > $out/$corner.log
+        for bench in $benches; do
+            echo "== $bench $corner" >> $out/$corner.log
+            # a bench that fails to run still leaves its reason in the log
+            signoff sim $config $bench --corner $corner --out $out/$corner.$bench >> $out/$corner.log 2>&1 ||
+                echo "signoff sim exited $?" >> $out/$corner.log
+        done
+    ) &
+done
+wait
+for corner in $corners; do
+    cat $out/$corner.log >> $log
 done
 
 echo "== inject ss, 100 samples" >> $log
