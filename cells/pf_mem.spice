@@ -21,7 +21,7 @@ XCSH4 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * slow closed-loop pole under the zero and 2.9 us of settling at ss
 XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=14
 * C_Y 3 pF slows U1's hold loop under its mirror poles
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+XCY y vref sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * U1 bias: 5 uA diode, 10 uA tail, wide at L 0.5 so the tail keeps its headroom at ss
 XMB1 ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6

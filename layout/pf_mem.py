@@ -40,7 +40,7 @@ MCLP   n     iout   clamp  vss    4     0.15  1
 # res_high_po bars: ends, W, L
 RESISTORS = {"RS": ("ns", "a", 0.69, 14), "R3A": ("tail3", "sa", 0.69, 20), "R3B": ("tail3", "sb", 0.69, 20)}
 # MIM plates: top, bottom, side
-CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vss", 38.5)}
+CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vref", 38.5)}
 
 DEVICE = {}
 for line in DEVICES.split("\n"):
@@ -345,7 +345,7 @@ assert min(bus_y["y"]) < ends["y"][1]
 join(upper, MET4, middles[0], ends[upper])
 join(lower, MET3, middles[0], ends[lower])
 
-# C_Y above, its bottom plate on vss by a met2 line over the PMOS ring
+# C_Y above, its bottom plate on vref by a met2 line over the PMOS ring
 upper, lower, side = CAPS["CY"]
 cy_x, cy_y = middles[0][0] - side / 2, csh_y + span + 0.5 + 2.0 + 0.5
 rect(MET3, cy_x - 2.5, cy_y - 0.5, cy_x + side + 0.5, cy_y + side + 0.5)
