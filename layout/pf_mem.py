@@ -17,10 +17,10 @@ MB1PD  p     ib_int pdb    vdd    1     0.15  1
 MT1    p     tail1  ib_int vdd    20    0.5   4
 M1A    plvt  d1     vref   tail1  60    0.5   6
 M1B    plvt  d2     y      tail1  60    0.5   6
-MN1    n     d1     d1     vss    4     1     2
-MN2    n     d2     d2     vss    4     1     2
-MN3    n     u1out  d1     vss    12    1     6
-MN4    n     d4     d2     vss    12    1     6
+MN1    n     d1     d1     vss    4     1     4
+MN2    n     d2     d2     vss    4     1     4
+MN3    n     u1out  d1     vss    12    1     12
+MN4    n     d4     d2     vss    12    1     12
 MP3    p     d4     d4     vdd    30    0.5   8
 MP4    p     u1out  d4     vdd    30    0.5   8
 MB3    p     ib_gm  ib_gm  vdd    20    0.5   4
@@ -48,7 +48,7 @@ for line in DEVICES.split("\n"):
         name, kind, drain, gate, source, width, length, fingers = line.split()
         DEVICE[name] = (kind, drain, gate, source, float(width), float(length), int(fingers))
 
-# rows from the bottom up, by well; "dummy" is a tied-off end finger
+# rows from the bottom up, by well; "dummy" is a finger with gate, source and drain on the rail
 def units(pattern, **devices):
     """Fingers of an interdigitated array, two to a unit: units("ABBA", A="M1", B="M2")."""
     return [devices[unit] for unit in pattern for _ in range(2)]
@@ -56,21 +56,24 @@ def units(pattern, **devices):
 
 NMOS_ROWS = [
     {"islands": [["RS"], ["R3A"], ["R3B"]]},
-    {"islands": [["dummy"] + units("ABAA", A="MN3", B="MN1") + units("CCDC", C="MN4", D="MN2") + ["dummy"],
-                 ["dummy", "MMB", "MLB", "MLB", "MMB", "dummy"]]},
+    {"islands": [["dummy", "MMB", "MLB", "MLB", "MMB", "dummy"]]},
     {"islands": [["dummy"] + units("ABA", A="MON", B="MLA") + ["dummy"]]},
     {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
     {"islands": [["MT1N"]], "shield": "vss", "right": True},
+    {"islands": [["dummy"] + units("AABAABAA", A="MN3", B="MN1") + ["dummy"],
+                 ["dummy"] + units("CCDCCDCC", C="MN4", D="MN2") + ["dummy"]]},
 ]
+# U1's mirrors sit on both sides of the well edge next to its pair, to keep d1, d2 and d4 short
 PMOS_ROWS = [
+    {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
+                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
     {"islands": [["MT1P"]], "shield": "vss", "right": True},
     {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
     {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
                  ["dummy"] + units("AABAAAABAA", A="MT3", B="MB3") + ["dummy"]]},
-    {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
-                 ["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"]]},
-    {"islands": [["dummy", "M3A", "M3A"], ["M3B"] * 4, ["M3A"] * 4, ["M3B"] * 4, ["M3A", "M3A", "dummy"],
-                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
+    {"islands": [["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"],
+                 ["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
+                 + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]]},
 ]
 # left buses, in order from the edge; y and ns run on the right, next to the capacitors
 LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm tail1 vref d1 d2 d4 u1out a iout tail3 sa sb da3 db3 gp3".split()
@@ -86,6 +89,7 @@ SD = 0.5        # source/drain contact column
 TRACK = 0.7     # met2 track pitch
 BUS = 0.8       # met3 bus pitch
 GAP = 1.5       # between islands
+BREAK = 0.4     # between diffusions of one island
 
 cell = gdstk.Cell("pf_mem")
 
@@ -124,46 +128,84 @@ def chain(names):
     raise ValueError(f"the fingers {names} share no diffusion")
 
 
-# MOS island: fingers in one diffusion, gates contacted below it
+def rail(name):
+    return "vss" if DEVICE[name][0] == "n" else "vdd"
+
+
+def pieces(names, body):
+    """Diffusions of an island: runs of fingers that share their ends, and dummies with every terminal on the rail.
+
+    A dummy joins a neighbouring run that ends on the rail, and otherwise gets a diffusion of its own,
+    because a dummy sharing a signal diffusion would load that net."""
+    runs = []
+    for name in names:
+        if name == "dummy" or not runs or runs[-1] == ["dummy"]:
+            runs.append([name])
+        else:
+            runs[-1].append(name)
+    nets = [[body, body] if run == ["dummy"] else chain(run) for run in runs]
+    joined = []
+    for k, run in enumerate(runs):
+        if run == ["dummy"]:
+            if joined and joined[-1][0][-1] != "dummy" and joined[-1][1][-1] == body:
+                joined[-1][0].append("dummy")
+                joined[-1][1].append(body)
+                continue
+            if k + 1 < len(runs) and runs[k + 1] != ["dummy"] and nets[k + 1][0] == body:
+                runs[k + 1].insert(0, "dummy")
+                nets[k + 1].insert(0, body)
+                continue
+        joined.append((run, nets[k]))
+    return joined
+
+
+def span(parts, length):
+    return sum(SD * (len(names) + 1) + length * len(names) for names, _ in parts) + BREAK * (len(parts) - 1)
+
+
+# MOS island: fingers in one or more diffusions, gates contacted below them
 def island(x, y, names):
     core = [name for name in names if name != "dummy"]
     kind, _, _, _, width, length, fingers = DEVICE[core[0]]
     w = width / fingers
     assert all(abs(DEVICE[name][4] / DEVICE[name][6] - w) < 1e-6 and DEVICE[name][5] == length for name in core)
-    nets = chain(core)
-    nets = [nets[0]] * (names[0] == "dummy") + nets + [nets[-1]] * (names[-1] == "dummy")
-    pitch, n = length + SD, len(names)
-    x1 = x + SD * (n + 1) + length * n
-    rect(DIFF, x, y, x1, y + w)
-    rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+    parts = pieces(names, rail(core[0]))
+    pitch, end = length + SD, x + span(parts, length)
+    rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
     if kind == "plvt":
-        rect(LVTN, x - 0.18, y - 0.18, x1 + 0.18, y + w + 0.18)
+        rect(LVTN, x - 0.18, y - 0.18, end + 0.18, y + w + 0.18)
+    rect(NPC, x + SD + length / 2 - 0.185, y - 0.51, end - SD - length / 2 + 0.185, y - 0.14)
     strips = []
     top = y + 0.14 + 0.17 + 0.34 * int((w - 0.14 - 0.12 - 0.17) / 0.34 + 1e-9)
-    tied = {j for j, end in ((0, names[0]), (n, names[-1])) if end == "dummy"}
-    for j, net in enumerate(nets):
-        xc = x + SD / 2 + j * pitch
-        column(LICON, xc, y + 0.14, top, 0.17, 0.34)
-        low = y - 0.49 if j in tied or (j and names[j - 1] == "dummy") or (j < n and names[j] == "dummy") else y + 0.06
-        rect(LI, xc - 0.085, low, xc + 0.085, top + 0.08)
-        if j not in tied:
-            column(MCON, xc, y + 0.1, top + 0.05, 0.17, 0.36)
-            strips.append(("up", net, xc, y + 0.06))
-    rect(NPC, x + SD + length / 2 - 0.185, y - 0.51, x1 - SD - length / 2 + 0.185, y - 0.14)
-    for i, name in enumerate(names):
-        gx = x + SD + i * pitch
-        gc = gx + length / 2
-        rect(POLY, gx, y - 0.49, gx + length, y + w + 0.13)
-        if length < 0.27:
-            rect(POLY, gc - 0.135, y - 0.49, gc + 0.135, y - 0.16)
-        square(LICON, gc, y - 0.325, 0.085)
-        if name == "dummy":
-            rect(LI, gc - pitch / 2 - 0.085, y - 0.49, gc + pitch / 2 + 0.085, y - 0.16)
-        else:
-            rect(LI, gc - 0.085, y - 0.49, gc + 0.085, y - 0.16)
-            square(MCON, gc, y - 0.325, 0.085)
-            strips.append(("down", DEVICE[name][2], gc, y - 0.18))
-    return x1, strips
+    for names, nets in parts:
+        n = len(names)
+        x1 = x + SD * (n + 1) + length * n
+        rect(DIFF, x, y, x1, y + w)
+        # a lone dummy reaches its rail through its right end
+        tied = {j for j, side in ((0, names[0]), (n, names[-1])) if side == "dummy"} - ({n} if names == ["dummy"] else set())
+        for j, net in enumerate(nets):
+            xc = x + SD / 2 + j * pitch
+            column(LICON, xc, y + 0.14, top, 0.17, 0.34)
+            low = y - 0.49 if (j and names[j - 1] == "dummy") or (j < n and names[j] == "dummy") else y + 0.06
+            rect(LI, xc - 0.085, low, xc + 0.085, top + 0.08)
+            if j not in tied:
+                column(MCON, xc, y + 0.1, top + 0.05, 0.17, 0.36)
+                strips.append(("up", net, xc, y + 0.06))
+        for i, name in enumerate(names):
+            gx = x + SD + i * pitch
+            gc = gx + length / 2
+            rect(POLY, gx, y - 0.49, gx + length, y + w + 0.13)
+            if length < 0.27:
+                rect(POLY, gc - 0.135, y - 0.49, gc + 0.135, y - 0.16)
+            square(LICON, gc, y - 0.325, 0.085)
+            if name == "dummy":
+                rect(LI, gc - pitch / 2 - 0.085, y - 0.49, gc + pitch / 2 + 0.085, y - 0.16)
+            else:
+                rect(LI, gc - 0.085, y - 0.49, gc + 0.085, y - 0.16)
+                square(MCON, gc, y - 0.325, 0.085)
+                strips.append(("down", DEVICE[name][2], gc, y - 0.18))
+        x = x1 + BREAK
+    return end, strips
 
 
 # res_high_po bar along x, heads contacted by slots
@@ -239,8 +281,9 @@ def outline(names):
         return length + 4.56, w, [left, right], []
     core = [name for name in names if name != "dummy"]
     _, _, _, _, width, length, fingers = DEVICE[core[0]]
-    nets = chain(core)
-    return SD * (len(names) + 1) + length * len(names), width / fingers, nets, [DEVICE[name][2] for name in core]
+    parts = pieces(names, rail(core[0]))
+    nets = [net for _, part in parts for net in part]
+    return span(parts, length), width / fingers, list(dict.fromkeys(nets)), [DEVICE[name][2] for name in core]
 
 
 def strap(x0, x1, y, kind):
