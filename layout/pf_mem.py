@@ -302,7 +302,11 @@ def rows(specs, x0, y, width, ring_x, kind):
     for number, spec in enumerate(specs):
         shapes = [outline(names) for names in spec["islands"]]
         above = list(dict.fromkeys(net for shape in shapes for net in shape[2]))
-        below = list(dict.fromkeys(([spec["shield"]] if "shield" in spec else []) + [n for s in shapes for n in s[3]]))
+        below = list(dict.fromkeys(n for s in shapes for n in s[3]))
+        if "shield" in spec:
+            # T1's gate lines run between two shield tracks, so neither Y's tracks in this row
+            # nor those of the row across the well edge see them
+            below = [spec["shield"]] + below + [spec["shield"]]
         base = y + (1.0 + TRACK * (len(below) - 1) + 0.35 if below else 0.6)
         if number:
             strap(*ring_x, y - 0.45, kind)
