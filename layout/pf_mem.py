@@ -82,6 +82,7 @@ PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a".split()
 # GDS layers
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+VIA4, MET5 = (71, 44), (72, 20)
 NSDM, PSDM, LVTN, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
@@ -375,6 +376,16 @@ for kind, body, specs in GROUPS:
     via23(bus_x[body], floor + 0.205)
     bus_y[body].append(floor + 0.205)
     floor = ceiling + 2.5
+
+# light shield: met5 on vss over both groups, down to the vss bus through a via stack at its foot;
+# the MIM arrays stay open, since met5 over C_SH would put about 0.7 pF from Y to vss
+foot = (bus_x["vss"], -0.1)
+bus_y["vss"].append(foot[1])
+square(VIA3, *foot, 0.1)
+square(MET4, *foot, 0.7)
+square(VIA4, *foot, 0.4)
+rect(MET5, foot[0] - 0.8, foot[1] - 0.8, left - 0.5, foot[1] + 0.8)
+rect(MET5, left - 0.5, foot[1] - 0.8, right + 0.5, ceiling + 0.5)
 
 # Magic counts met4 over a plate as met4-met3 overlap, so the top plates are joined
 # by narrow met4 straps between their middles, never by met4 over the whole plate.
