@@ -377,8 +377,8 @@ for kind, body, specs in GROUPS:
     bus_y[body].append(floor + 0.205)
     floor = ceiling + 2.5
 
-# light shield: met5 on vss over both groups, down to the vss bus through a via stack at its foot;
-# the MIM arrays stay open, since met5 over C_SH would put about 0.7 pF from Y to vss
+# light shield, met5 on vss over both groups and tied to the vss bus at its foot.
+# The MIM arrays stay open, because met5 over C_SH would put about 0.7 pF from Y to vss.
 foot = (bus_x["vss"], -0.1)
 bus_y["vss"].append(foot[1])
 square(VIA3, *foot, 0.1)

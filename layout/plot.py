@@ -20,6 +20,7 @@ LAYERS = [
     ((70, 20), 0x22bbbb, 5, "met3"),
     ((89, 44), 0x555555, 1, "capm"),
     ((71, 20), 0xbb9922, 5, "met4"),
+    ((72, 20), 0x777700, 1, "met5"),
 ]
 
 parser = argparse.ArgumentParser()
