@@ -60,13 +60,17 @@ NMOS_ROWS = [
     {"islands": [["dummy"] + units("ABA", A="MON", B="MLA") + ["dummy"]]},
     {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
     {"islands": [["MT1N"]], "shield": "vss", "right": True},
+    # "above" orders the drain tracks so that no track runs beside the gate net of the same stage,
+    # whose Miller capacitance cost pm_hold more than the plain load does
     {"islands": [["dummy"] + units("AABAABAA", A="MN3", B="MN1") + ["dummy"],
-                 ["dummy"] + units("CCDCCDCC", C="MN4", D="MN2") + ["dummy"]]},
+                 ["dummy"] + units("CCDCCDCC", C="MN4", D="MN2") + ["dummy"]],
+     "above": "u1out vss d4 d1 d2"},
 ]
 # U1's mirrors sit on both sides of the well edge next to its pair, to keep d1, d2 and d4 short
 PMOS_ROWS = [
     {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
-                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
+                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]],
+     "above": "u1out vdd d4 d1 tail1 d2"},
     {"islands": [["MT1P"]], "shield": "vss", "right": True},
     {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
     {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
@@ -75,8 +79,9 @@ PMOS_ROWS = [
                  ["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
                  + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]]},
 ]
-# left buses, in order from the edge; y and ns run on the right, next to the capacitors
-LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm tail1 vref d1 d2 d4 u1out a iout tail3 sa sb da3 db3 gp3".split()
+# left buses, in order from the edge; y and ns run on the right, next to the capacitors.
+# U1's buses keep d2 away from d4 and both mirror inputs away from u1out.
+LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm d4 tail1 d2 d1 vref u1out a iout tail3 sa sb da3 db3 gp3".split()
 PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a".split()
 
 # GDS layers
@@ -303,6 +308,9 @@ def rows(specs, x0, y, width, ring_x, kind):
     for number, spec in enumerate(specs):
         shapes = [outline(names) for names in spec["islands"]]
         above = list(dict.fromkeys(net for shape in shapes for net in shape[2]))
+        if "above" in spec:
+            assert sorted(spec["above"].split()) == sorted(above)
+            above = spec["above"].split()
         below = list(dict.fromkeys(n for s in shapes for n in s[3]))
         if "shield" in spec:
             # T1's gate lines run between two shield tracks, so neither Y's tracks in this row
