@@ -17,10 +17,10 @@ MB1PD  p     ib_int pdb    vdd    1     0.15  1
 MT1    p     tail1  ib_int vdd    20    0.5   4
 M1A    plvt  d1     vref   tail1  60    0.5   6
 M1B    plvt  d2     y      tail1  60    0.5   6
-MN1    n     d1     d1     vss    4     1     4
-MN2    n     d2     d2     vss    4     1     4
-MN3    n     u1out  d1     vss    12    1     12
-MN4    n     d4     d2     vss    12    1     12
+MN1    n     d1     d1     vss    4     1     2
+MN2    n     d2     d2     vss    4     1     2
+MN3    n     u1out  d1     vss    12    1     6
+MN4    n     d4     d2     vss    12    1     6
 MP3    p     d4     d4     vdd    30    0.5   8
 MP4    p     u1out  d4     vdd    30    0.5   8
 MB3    p     ib_gm  ib_gm  vdd    20    0.5   4
@@ -60,10 +60,12 @@ NMOS_ROWS = [
     {"islands": [["dummy"] + units("ABA", A="MON", B="MLA") + ["dummy"]]},
     {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
     {"islands": [["MT1N"]], "shield": "vss", "right": True},
-    # "above" orders the drain tracks so that no track runs beside the gate net of the same stage,
-    # whose Miller capacitance cost pm_hold more than the plain load does
-    {"islands": [["dummy"] + units("AABAABAA", A="MN3", B="MN1") + ["dummy"],
-                 ["dummy"] + units("CCDCCDCC", C="MN4", D="MN2") + ["dummy"]],
+    # U1's 1:3 mirrors, the diode in the middle so that both share one centroid. The fingers stay
+    # 2 um wide, because with 1 um fingers memhold and memloop found a false operating point at ss.
+    # "above" orders the drain tracks so that none runs beside a gate net of its own stage,
+    # whose Miller capacitance costs pm_hold more than the plain load does.
+    {"islands": [["dummy"] + "MN3 MN3 MN3 MN1 MN1 MN3 MN3 MN3".split() + ["dummy"],
+                 ["dummy"] + "MN4 MN4 MN4 MN2 MN2 MN4 MN4 MN4".split() + ["dummy"]],
      "above": "u1out vss d4 d1 d2"},
 ]
 # U1's mirrors sit on both sides of the well edge next to its pair, to keep d1, d2 and d4 short
