@@ -40,7 +40,7 @@ MCLP   n     iout   clamp  vss    4     0.15  1
 # res_high_po bars: ends, W, L
 RESISTORS = {"RS": ("ns", "a", 0.69, 14), "R3A": ("tail3", "sa", 0.69, 20), "R3B": ("tail3", "sb", 0.69, 20)}
 # MIM plates: top, bottom, side
-CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vss", 38.5)}
+CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vref", 38.5)}
 
 DEVICE = {}
 for line in DEVICES.split("\n"):
@@ -48,7 +48,7 @@ for line in DEVICES.split("\n"):
         name, kind, drain, gate, source, width, length, fingers = line.split()
         DEVICE[name] = (kind, drain, gate, source, float(width), float(length), int(fingers))
 
-# rows from the bottom up, by well; "dummy" is a tied-off end finger
+# rows from the bottom up, by well; "dummy" is a finger with gate, source and drain on the rail
 def units(pattern, **devices):
     """Fingers of an interdigitated array, two to a unit: units("ABBA", A="M1", B="M2")."""
     return [devices[unit] for unit in pattern for _ in range(2)]
@@ -56,29 +56,40 @@ def units(pattern, **devices):
 
 NMOS_ROWS = [
     {"islands": [["RS"], ["R3A"], ["R3B"]]},
-    {"islands": [["dummy"] + units("ABAA", A="MN3", B="MN1") + units("CCDC", C="MN4", D="MN2") + ["dummy"],
-                 ["dummy", "MMB", "MLB", "MLB", "MMB", "dummy"]]},
+    {"islands": [["dummy", "MMB", "MLB", "MLB", "MMB", "dummy"]]},
     {"islands": [["dummy"] + units("ABA", A="MON", B="MLA") + ["dummy"]]},
     {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
     {"islands": [["MT1N"]], "shield": "vss", "right": True},
+    # U1's 1:3 mirrors, the diode in the middle so that both share one centroid. The fingers stay
+    # 2 um wide, because with 1 um fingers memhold and memloop found a false operating point at ss.
+    # "above" orders the drain tracks so that none runs beside a gate net of its own stage,
+    # whose Miller capacitance costs pm_hold more than the plain load does.
+    {"islands": [["dummy"] + "MN3 MN3 MN3 MN1 MN1 MN3 MN3 MN3".split() + ["dummy"],
+                 ["dummy"] + "MN4 MN4 MN4 MN2 MN2 MN4 MN4 MN4".split() + ["dummy"]],
+     "above": "u1out vss d4 d1 d2"},
 ]
+# U1's mirrors sit on both sides of the well edge next to its pair, to keep d1, d2 and d4 short
 PMOS_ROWS = [
+    {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
+                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]],
+     "above": "u1out vdd d4 d1 tail1 d2"},
     {"islands": [["MT1P"]], "shield": "vss", "right": True},
     {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
     {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
                  ["dummy"] + units("AABAAAABAA", A="MT3", B="MB3") + ["dummy"]]},
-    {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
-                 ["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"]]},
-    {"islands": [["dummy", "M3A", "M3A"], ["M3B"] * 4, ["M3A"] * 4, ["M3B"] * 4, ["M3A", "M3A", "dummy"],
-                 ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]]},
+    {"islands": [["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"],
+                 ["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
+                 + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]]},
 ]
-# left buses, in order from the edge; y and ns run on the right, next to the capacitors
-LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm tail1 vref d1 d2 d4 u1out a iout tail3 sa sb da3 db3 gp3".split()
+# left buses, in order from the edge; y and ns run on the right, next to the capacitors.
+# U1's buses keep d2 away from d4 and both mirror inputs away from u1out.
+LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm d4 tail1 d2 d1 vref u1out a iout tail3 sa sb da3 db3 gp3".split()
 PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a".split()
 
 # GDS layers
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+VIA4, MET5 = (71, 44), (72, 20)
 NSDM, PSDM, LVTN, NPC, RPM, POLYRES, CAPM = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
@@ -86,6 +97,7 @@ SD = 0.5        # source/drain contact column
 TRACK = 0.7     # met2 track pitch
 BUS = 0.8       # met3 bus pitch
 GAP = 1.5       # between islands
+BREAK = 0.4     # between diffusions of one island
 
 cell = gdstk.Cell("pf_mem")
 
@@ -124,46 +136,84 @@ def chain(names):
     raise ValueError(f"the fingers {names} share no diffusion")
 
 
-# MOS island: fingers in one diffusion, gates contacted below it
+def rail(name):
+    return "vss" if DEVICE[name][0] == "n" else "vdd"
+
+
+def pieces(names, body):
+    """Diffusions of an island: runs of fingers that share their ends, and dummies with every terminal on the rail.
+
+    A dummy joins a neighbouring run that ends on the rail, and otherwise gets a diffusion of its own,
+    because a dummy sharing a signal diffusion would load that net."""
+    runs = []
+    for name in names:
+        if name == "dummy" or not runs or runs[-1] == ["dummy"]:
+            runs.append([name])
+        else:
+            runs[-1].append(name)
+    nets = [[body, body] if run == ["dummy"] else chain(run) for run in runs]
+    joined = []
+    for k, run in enumerate(runs):
+        if run == ["dummy"]:
+            if joined and joined[-1][0][-1] != "dummy" and joined[-1][1][-1] == body:
+                joined[-1][0].append("dummy")
+                joined[-1][1].append(body)
+                continue
+            if k + 1 < len(runs) and runs[k + 1] != ["dummy"] and nets[k + 1][0] == body:
+                runs[k + 1].insert(0, "dummy")
+                nets[k + 1].insert(0, body)
+                continue
+        joined.append((run, nets[k]))
+    return joined
+
+
+def span(parts, length):
+    return sum(SD * (len(names) + 1) + length * len(names) for names, _ in parts) + BREAK * (len(parts) - 1)
+
+
+# MOS island: fingers in one or more diffusions, gates contacted below them
 def island(x, y, names):
     core = [name for name in names if name != "dummy"]
     kind, _, _, _, width, length, fingers = DEVICE[core[0]]
     w = width / fingers
     assert all(abs(DEVICE[name][4] / DEVICE[name][6] - w) < 1e-6 and DEVICE[name][5] == length for name in core)
-    nets = chain(core)
-    nets = [nets[0]] * (names[0] == "dummy") + nets + [nets[-1]] * (names[-1] == "dummy")
-    pitch, n = length + SD, len(names)
-    x1 = x + SD * (n + 1) + length * n
-    rect(DIFF, x, y, x1, y + w)
-    rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
+    parts = pieces(names, rail(core[0]))
+    pitch, end = length + SD, x + span(parts, length)
+    rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
     if kind == "plvt":
-        rect(LVTN, x - 0.18, y - 0.18, x1 + 0.18, y + w + 0.18)
+        rect(LVTN, x - 0.18, y - 0.18, end + 0.18, y + w + 0.18)
+    rect(NPC, x + SD + length / 2 - 0.185, y - 0.51, end - SD - length / 2 + 0.185, y - 0.14)
     strips = []
     top = y + 0.14 + 0.17 + 0.34 * int((w - 0.14 - 0.12 - 0.17) / 0.34 + 1e-9)
-    tied = {j for j, end in ((0, names[0]), (n, names[-1])) if end == "dummy"}
-    for j, net in enumerate(nets):
-        xc = x + SD / 2 + j * pitch
-        column(LICON, xc, y + 0.14, top, 0.17, 0.34)
-        low = y - 0.49 if j in tied or (j and names[j - 1] == "dummy") or (j < n and names[j] == "dummy") else y + 0.06
-        rect(LI, xc - 0.085, low, xc + 0.085, top + 0.08)
-        if j not in tied:
-            column(MCON, xc, y + 0.1, top + 0.05, 0.17, 0.36)
-            strips.append(("up", net, xc, y + 0.06))
-    rect(NPC, x + SD + length / 2 - 0.185, y - 0.51, x1 - SD - length / 2 + 0.185, y - 0.14)
-    for i, name in enumerate(names):
-        gx = x + SD + i * pitch
-        gc = gx + length / 2
-        rect(POLY, gx, y - 0.49, gx + length, y + w + 0.13)
-        if length < 0.27:
-            rect(POLY, gc - 0.135, y - 0.49, gc + 0.135, y - 0.16)
-        square(LICON, gc, y - 0.325, 0.085)
-        if name == "dummy":
-            rect(LI, gc - pitch / 2 - 0.085, y - 0.49, gc + pitch / 2 + 0.085, y - 0.16)
-        else:
-            rect(LI, gc - 0.085, y - 0.49, gc + 0.085, y - 0.16)
-            square(MCON, gc, y - 0.325, 0.085)
-            strips.append(("down", DEVICE[name][2], gc, y - 0.18))
-    return x1, strips
+    for names, nets in parts:
+        n = len(names)
+        x1 = x + SD * (n + 1) + length * n
+        rect(DIFF, x, y, x1, y + w)
+        # a lone dummy reaches its rail through its right end
+        tied = {j for j, side in ((0, names[0]), (n, names[-1])) if side == "dummy"} - ({n} if names == ["dummy"] else set())
+        for j, net in enumerate(nets):
+            xc = x + SD / 2 + j * pitch
+            column(LICON, xc, y + 0.14, top, 0.17, 0.34)
+            low = y - 0.49 if (j and names[j - 1] == "dummy") or (j < n and names[j] == "dummy") else y + 0.06
+            rect(LI, xc - 0.085, low, xc + 0.085, top + 0.08)
+            if j not in tied:
+                column(MCON, xc, y + 0.1, top + 0.05, 0.17, 0.36)
+                strips.append(("up", net, xc, y + 0.06))
+        for i, name in enumerate(names):
+            gx = x + SD + i * pitch
+            gc = gx + length / 2
+            rect(POLY, gx, y - 0.49, gx + length, y + w + 0.13)
+            if length < 0.27:
+                rect(POLY, gc - 0.135, y - 0.49, gc + 0.135, y - 0.16)
+            square(LICON, gc, y - 0.325, 0.085)
+            if name == "dummy":
+                rect(LI, gc - pitch / 2 - 0.085, y - 0.49, gc + pitch / 2 + 0.085, y - 0.16)
+            else:
+                rect(LI, gc - 0.085, y - 0.49, gc + 0.085, y - 0.16)
+                square(MCON, gc, y - 0.325, 0.085)
+                strips.append(("down", DEVICE[name][2], gc, y - 0.18))
+        x = x1 + BREAK
+    return end, strips
 
 
 # res_high_po bar along x, heads contacted by slots
@@ -239,8 +289,9 @@ def outline(names):
         return length + 4.56, w, [left, right], []
     core = [name for name in names if name != "dummy"]
     _, _, _, _, width, length, fingers = DEVICE[core[0]]
-    nets = chain(core)
-    return SD * (len(names) + 1) + length * len(names), width / fingers, nets, [DEVICE[name][2] for name in core]
+    parts = pieces(names, rail(core[0]))
+    nets = [net for _, part in parts for net in part]
+    return span(parts, length), width / fingers, list(dict.fromkeys(nets)), [DEVICE[name][2] for name in core]
 
 
 def strap(x0, x1, y, kind):
@@ -259,7 +310,14 @@ def rows(specs, x0, y, width, ring_x, kind):
     for number, spec in enumerate(specs):
         shapes = [outline(names) for names in spec["islands"]]
         above = list(dict.fromkeys(net for shape in shapes for net in shape[2]))
-        below = list(dict.fromkeys(([spec["shield"]] if "shield" in spec else []) + [n for s in shapes for n in s[3]]))
+        if "above" in spec:
+            assert sorted(spec["above"].split()) == sorted(above)
+            above = spec["above"].split()
+        below = list(dict.fromkeys(n for s in shapes for n in s[3]))
+        if "shield" in spec:
+            # T1's gate lines run between two shield tracks, so neither Y's tracks in this row
+            # nor those of the row across the well edge see them
+            below = [spec["shield"]] + below + [spec["shield"]]
         base = y + (1.0 + TRACK * (len(below) - 1) + 0.35 if below else 0.6)
         if number:
             strap(*ring_x, y - 0.45, kind)
@@ -329,6 +387,16 @@ for kind, body, specs in GROUPS:
     bus_y[body].append(floor + 0.205)
     floor = ceiling + 2.5
 
+# light shield, met5 on vss over both groups and tied to the vss bus at its foot.
+# The MIM arrays stay open, because met5 over C_SH would put about 0.7 pF from Y to vss.
+foot = (bus_x["vss"], -0.1)
+bus_y["vss"].append(foot[1])
+square(VIA3, *foot, 0.1)
+square(MET4, *foot, 0.7)
+square(VIA4, *foot, 0.4)
+rect(MET5, foot[0] - 0.8, foot[1] - 0.8, left - 0.5, foot[1] + 0.8)
+rect(MET5, left - 0.5, foot[1] - 0.8, right + 0.5, ceiling + 0.5)
+
 # Magic counts met4 over a plate as met4-met3 overlap, so the top plates are joined
 # by narrow met4 straps between their middles, never by met4 over the whole plate.
 upper, lower, side = CAPS["CSH"]
@@ -345,7 +413,7 @@ assert min(bus_y["y"]) < ends["y"][1]
 join(upper, MET4, middles[0], ends[upper])
 join(lower, MET3, middles[0], ends[lower])
 
-# C_Y above, its bottom plate on vss by a met2 line over the PMOS ring
+# C_Y above, its bottom plate on vref by a met2 line over the PMOS ring
 upper, lower, side = CAPS["CY"]
 cy_x, cy_y = middles[0][0] - side / 2, csh_y + span + 0.5 + 2.0 + 0.5
 rect(MET3, cy_x - 2.5, cy_y - 0.5, cy_x + side + 0.5, cy_y + side + 0.5)
