@@ -10,16 +10,17 @@ Vsample samplesrc 0 0
 Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
-* circuit: the top's blocks with the probe between U1's output and A, servo on Y
-Xfe vdd 0 iref pd sample p iout sum sum out vref y u1out a frontend_open
+* circuit: the top's blocks with the probe between U1's output and A, servos on held and Y
+Xfe vdd 0 iref pd sample p iout sum sum out vref y u1out a held frontend_open
 Vis iout p 0
 Xprobe u1out a tian_probe
-Xservo y out vref hold_servo
+Xservo held out vref hold_servo
+Xfollow y a held follow_servo
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u
 Cload out 0 2p
 
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45
 
 .control
 set num_threads=1

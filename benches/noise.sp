@@ -11,13 +11,14 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks, with inn broken from sum and Is sensed
-Xfe vdd 0 iref pd sample p iout inn sum out vref y a a frontend_open
+Xfe vdd 0 iref pd sample p iout inn sum out vref y a a held frontend_open
 Vis iout p 0
 Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0
 Cload out 0 2p
-Xservo y out vref hold_servo
+Xservo held out vref hold_servo
+Xfollow y a held follow_servo
 
 * lone copies of the R_f segments, to read their values for the missing xhigh body noise
 Vrx rx 0 0.1
@@ -26,7 +27,7 @@ Vrh rh 0 0.1
 Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45
 
 .control
 set num_threads=1

@@ -11,14 +11,15 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks, with inn broken from sum and Is sensed
-Xfe vdd 0 iref pd sample p iout inn sum out vref y a a frontend_open
+Xfe vdd 0 iref pd sample p iout inn sum out vref y a a held frontend_open
 Vis iout p 0
 Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0
 Cload out 0 2p
-.param servo_gm=1e-9
-Xservo y out vref hold_servo gservo={servo_gm}
+.param servo_gm=5e-10
+Xservo held out vref hold_servo gservo={servo_gm}
+Xfollow y a held follow_servo
 
 * lone copies of the R_f segments, for the tempco that ngspice drops
 Vrx rx 0 10m

@@ -1,14 +1,14 @@
 u3sweep: held current against A, Gm, range and headroom of the transconductor
 .include benches/lib/probes.spice
 
-* memory with bias, A driven by the bench, P held at its virtual-ground level
+* memory with bias, U3's input held driven by the bench, P held at its virtual-ground level
 Vvdd vdd 0 {vdd}
 Vpd pd 0 0
 Vbgood bgood 0 {vdd}
 Xiref iref 0 iref_source
 Xbias vdd 0 iref pd vref ib_tia ib_int ib_gm bgood_unused pf_bias
-Xmem vdd 0 ib_int ib_gm vref 0 vdd p iout y pd bgood u1out a pf_mem
-Va a 0 0.3
+Xmem vdd 0 ib_int ib_gm vref 0 vdd p iout y pd bgood u1out held held pf_mem
+Vheld held 0 0.3
 Vis iout pnode 0
 * P is set to VREF, where the TIA or the memory loop holds it
 Vp pnode 0 DC 0.5
@@ -37,7 +37,7 @@ op
 let vref_op = v(vref)
 set vref_dc = "$&vref_op"
 alter vp dc = $vref_dc
-dc va 0 1.2 2m
+dc vheld 0 1.2 2m
 
 * range and Gm
 let is_ua = 1e6*i(vis)

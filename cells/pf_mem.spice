@@ -1,5 +1,5 @@
 * pf_mem: autozeroed current memory (U1, T1, C_SH with R_S, C_Y, U3)
-.subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a
+.subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held
 
 * power-down and clamp control inverters
 XMPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,8 +20,18 @@ XCSH4 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * R_S 7.1 kOhm: zero near the 0.8 MHz crossover at ff, 60 deg there. 10 kOhm left a
 * slow closed-loop pole under the zero and 2.9 us of settling at ss
 XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=14
-* C_Y 3 pF slows U1's hold loop under its mirror poles
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+* C_Y 1 pF slows U1's hold loop under its mirror poles. Its bottom plate is on VREF,
+* because to vss it put C_Y/C_SH of VREF's ripple onto A
+XCY y vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* T3 from A to U3's input, switched with T1. It is off within a nanosecond of the
+* edge, long before U1 carries T1's charge from Y to A, so neither charge reaches held.
+* Minimum size, since its charge on C_H moves the held current uncorrected
+XMT3N a s1 held vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3P a s1b held vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* C_H 1 pF, top plate on held, bottom plate on VREF so that VREF stays common-mode to U3.
+* With R_S it puts a pole at A near 20 MHz; 4 pF cost the memory loop 9 deg
+XCH held vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * U1 bias: 5 uA diode, 10 uA tail, wide at L 0.5 so the tail keeps its headroom at ss
 XMB1 ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -52,7 +62,7 @@ XMT3 tail3 ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5
 * to 0.2 V and the body effect keeps the drains 0.3 V above the NMOS diodes
 XR3A tail3 sa vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=20
-XM3A da3 a sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
+XM3A da3 held sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 XM3B db3 vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
 * U3 loads: 24/8 NMOS diodes for area against flicker noise, poles still near 6 to 10 MHz

@@ -13,13 +13,20 @@ Vi r l DC 0 AC 0
 Ii 0 r DC 0 AC 0
 .ends tian_probe
 
-* hold servo: 1 nS from OUT - VREF out of Y, a loop corner near 50 Hz that
-* leaves 4 kHz alone; a weak current cannot hold Y where T1 would conduct.
-* Y up lowers A and the held current, which lifts OUT, so the servo draws
-* current from Y when OUT is above VREF to keep its loop negative
-.subckt hold_servo y out vref gservo=1e-9
-Gsrv y 0 out vref {gservo}
+* hold servo: 0.5 nS from OUT - VREF into held. With C_H of 4 pF and a loop gain
+* Gm R_f near 10 the corner is about 200 Hz, and at 4 kHz the loop changes OUT by
+* about 0.1%. A weaker servo loses to the junctions' gmin on held and leaves OUT
+* several mV off VREF. held up raises the held current, which lowers OUT, so the
+* servo feeds held while OUT is above VREF
+.subckt hold_servo held out vref gservo=5e-10
+Gsrv 0 held out vref {gservo}
 .ends hold_servo
+
+* follow servo: 1 nS from A - held into Y, a corner near 8 Hz on C_SH, so that
+* U1 holds A at the held value instead of on a rail. Y up lowers A
+.subckt follow_servo y a held gservo=1e-9
+Gfol 0 y a held {gservo}
+.ends follow_servo
 
 * reference current: 10 uA behind 10 MOhm, not drawn from vdd
 .subckt iref_source iref vss ion=10u
