@@ -18,20 +18,24 @@ Vp pnode 0 DC 0.5
 * Vdsat holds once pf_mem is extracted and renumbered. Sizes must match pf_mem.
 Etail_g tail_g 0 ib_gm 0 1
 Etail_d tail_d 0 xmem.tail3 0 1
-Xtail tail_d tail_g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+Etail_s tail_s 0 xmem.st3 0 1
+Xtail tail_d tail_g tail_s vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
 Esource_g source_g 0 xmem.gp3 0 1
 Esource_d source_d 0 iout 0 1
-Xsource source_d source_g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+Esource_s source_s 0 xmem.sop 0 1
+Xsource source_d source_g source_s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 Esink_g sink_g 0 xmem.da3 0 1
 Esink_d sink_d 0 iout 0 1
-Xsink sink_d sink_g 0 0 sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
+Esink_s sink_s 0 xmem.son 0 1
+Xsink sink_d sink_g sink_s 0 sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
 Emirror_g mirror_g 0 xmem.db3 0 1
 Emirror_d mirror_d 0 xmem.gp3 0 1
-Xmirror mirror_d mirror_g 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+Emirror_s mirror_s 0 xmem.smb 0 1
+Xmirror mirror_d mirror_g mirror_s 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 
 .control
 set num_threads=1
-save all @m.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xsource.msky130_fd_pr__pfet_01v8[vdsat]
+save all @m.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xmirror.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let vref_op = v(vref)
@@ -52,10 +56,10 @@ meas dc u3_gm0_us find gm_us at=a_balance_v
 meas dc u3_gm20_us find gm_us at=a_20_v
 
 * headroom where the held current reaches 22 uA
-let tail_mv = 1000*(v(vdd) - v(xmem.tail3) - abs(@m.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
-let source_mv = 1000*(v(vdd) - v(iout) - abs(@m.xsource.msky130_fd_pr__pfet_01v8[vdsat]))
-let sink_mv = 1000*(v(iout) - abs(@m.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
-let mirror_mv = 1000*(v(xmem.gp3) - abs(@m.xmirror.msky130_fd_pr__nfet_01v8[vdsat]))
+let tail_mv = 1000*(v(xmem.st3) - v(xmem.tail3) - abs(@m.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let source_mv = 1000*(v(xmem.sop) - v(iout) - abs(@m.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sink_mv = 1000*(v(iout) - v(xmem.son) - abs(@m.xsink.msky130_fd_pr__nfet_01v8[vdsat]))
+let mirror_mv = 1000*(v(xmem.gp3) - v(xmem.smb) - abs(@m.xmirror.msky130_fd_pr__nfet_01v8[vdsat]))
 meas dc tail_margin_mv find tail_mv at=a_full_v
 meas dc source_margin_mv find source_mv at=a_full_v
 meas dc sink_margin_mv find sink_mv at=a_full_v

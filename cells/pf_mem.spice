@@ -51,10 +51,14 @@ XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 u1out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
-* U3 bias: 5 uA diode, one 20 uA tail, wide at L 0.5 for 0.1 V above Vdsat at ss
-XMB3 ib_gm ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+* U3 bias: 5 uA diode, one 20 uA tail, wide at L 0.5 for 0.1 V above Vdsat at ss.
+* 50 mV of high_po under each halves the tail's flicker; 0.1 V left the tail in
+* triode at ss with the pair at full scale
+XMB3 ib_gm ib_gm sb3 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+XRB3 vdd sb3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMB3PD ib_gm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 tail3 ib_gm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+XMT3 tail3 ib_gm st3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+XRT3 vdd st3 vss sky130_fd_pr__res_high_po w=0.69 l=5
 
 * U3 pair, Is = 2 (I_B - I_A): 10 kOhm per side against 1/gm near 6 kOhm gives
 * Gm 85 to 115 uS over corners and the full 20 uA within 0.25 V of VREF.
@@ -65,17 +69,25 @@ XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=20
 XM3A da3 held sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 XM3B db3 vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
-* U3 loads: 24/8 NMOS diodes for area against flicker noise, poles still near 6 to 10 MHz
-XMLA da3 da3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-XMLB db3 db3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-* B side up to the PMOS source: regular PMOS, whose diode VSG is close to the output's
-* Vds at every corner, so the two paths balance within 5 mV of VREF
-XMMB gp3 db3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-XMPM gp3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+* U3 loads: 24/8 NMOS diodes on 10 kOhm of high_po. The 0.1 V drop cuts their
+* flicker current about threefold and keeps the diode poles above 3 MHz
+XMLA da3 da3 sla vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XRLA sla vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XMLB db3 db3 slb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XRLB slb vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+* B side up to the PMOS source, degenerated like the loads. The PMOS diode is lvt,
+* because a regular one on 0.1 V of high_po left the mirror in triode at ss
+XMMB gp3 db3 smb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+XRMB smb vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XMPM gp3 gp3 spm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XRPM vdd spm vss sky130_fd_pr__res_high_po w=0.69 l=20
 
-* U3 outputs, B = 2: source from the VREF side, sink from the A side
-XMOP iout gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XMON iout da3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
+* U3 outputs, B = 2: source from the VREF side, sink from the A side, each on half
+* its diode's resistor so the ratio holds
+XMOP iout gp3 sop vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+XROP vdd sop vss sky130_fd_pr__res_high_po w=0.69 l=10
+XMON iout da3 son vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
+XRON son vss vss sky130_fd_pr__res_high_po w=0.69 l=10
 
 * clamps of A and the photodiode node until bias is good; 4/0.15 on P sinks 20 uA under 0.1 V
 XMCLA a clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
