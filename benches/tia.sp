@@ -132,10 +132,10 @@ foreach light 0 20e-6
       set headroom = "$&margin"
       set headroom_device = xbias.xmgm
     end
-    let margin = 1000*(abs(@m.xfe.xbias.xmvn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmvn1.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = 1000*(abs(@m.xfe.xbias.xmvn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xbias.xmvn.msky130_fd_pr__nfet_01v8[vdsat]))
     if margin < $headroom
       set headroom = "$&margin"
-      set headroom_device = xbias.xmvn1
+      set headroom_device = xbias.xmvn
     end
     let margin = 1000*(abs(@m.xfe.xbias.xmvo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xbias.xmvo.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom

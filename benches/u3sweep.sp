@@ -19,7 +19,7 @@ Vp pnode 0 DC 0.5
 Etail_g tail_g 0 ib_gm 0 1
 Etail_d tail_d 0 xmem.tail3 0 1
 Etail_s tail_s 0 xmem.st3 0 1
-Xtail tail_d tail_g tail_s vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+Xtail tail_d tail_g tail_s vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 Esource_g source_g 0 xmem.gp3 0 1
 Esource_d source_d 0 iout 0 1
 Esource_s source_s 0 xmem.sop 0 1

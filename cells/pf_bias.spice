@@ -16,16 +16,20 @@ XMTIA ib_tia iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 XMINT ib_int iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGM ib_gm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VREF: 5 uA PMOS diode, doubled into 50 kOhm of high_po (0.45 to 0.49 V over the corners)
-* the 5 uA sink is four of the reference's 4/8 units, two in series twice, for a
-* quarter of one unit's flicker power at the same current
-XMVN1 pbias iref vnm vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVN2 pbias iref vnm vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias-good reference: 5 uA PMOS diode, mirrored by the detector's pull-up
+XMVN pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* VREF: its own 5 uA diode, doubled into 50 kOhm of high_po. The 5 uA sink is four
+* of the reference's 4/8 units, two in series twice, for a quarter of one unit's
+* flicker power. The PMOS pair is 4 um long for flicker and output conductance
+XMVN1 pvref iref vnm vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN2 pvref iref vnm vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVN3 vnm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVN4 vnm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VREF's PMOS mirror at L 4 for flicker and output conductance, W/L kept at 20
-XMVD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
-XMVO vg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162 ps=203
+XMVL pvref pvref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+XMVLPD pvref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVO vg pvref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=4 nf=8 ad=24.4 as=30.5 pd=170 ps=213
 * R_G above the VREF resistor gives the bias-good gate 2.4 VREF at no extra current
 XRG vg vref vss sky130_fd_pr__res_high_po w=0.69 l=147
 XMVPD pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

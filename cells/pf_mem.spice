@@ -54,10 +54,10 @@ XMP4 u1out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=3
 * U3 bias: 5 uA diode, one 20 uA tail, wide at L 0.5 for 0.1 V above Vdsat at ss.
 * 50 mV of high_po under each halves the tail's flicker; 0.1 V left the tail in
 * triode at ss with the pair at full scale
-XMB3 ib_gm ib_gm sb3 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+XMB3 ib_gm ib_gm sb3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 XRB3 vdd sb3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMB3PD ib_gm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 tail3 ib_gm st3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+XMT3 tail3 ib_gm st3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 XRT3 vdd st3 vss sky130_fd_pr__res_high_po w=0.69 l=5
 
 * U3 pair, Is = 2 (I_B - I_A): 10 kOhm per side against 1/gm near 6 kOhm gives
