@@ -20,16 +20,29 @@ XMGM ib_gm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 XMVN pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* VREF: its own 5 uA diode, doubled into 50 kOhm of high_po. The 5 uA sink is four
-* of the reference's 4/8 units, two in series twice, for a quarter of one unit's
-* flicker power. The PMOS pair is 4 um long for flicker and output conductance
-XMVN1 pvref iref vnm vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVN2 pvref iref vnm vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVN3 vnm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVN4 vnm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVL pvref pvref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.2 ps=122
+* VREF: its own 5 uA diode, doubled into 50 kOhm of high_po. The 5 uA sink is
+* sixteen of the reference's 4/8 units, four in series four times, for a quarter
+* of one unit's flicker current. The PMOS pair is 8 um long at W/L 5, strong
+* enough in inversion for low gm/ID, and still 0.2 V clear of triode at ss
+XMVN1 pvref iref vn1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN2 pvref iref vn1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN3 pvref iref vn1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN4 pvref iref vn1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN5 vn1 iref vn2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN6 vn1 iref vn2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN7 vn1 iref vn2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN8 vn1 iref vn2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN9 vn2 iref vn3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN10 vn2 iref vn3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN11 vn2 iref vn3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN12 vn2 iref vn3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN13 vn3 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN14 vn3 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN15 vn3 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVN16 vn3 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVL pvref pvref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2
 XMVLPD pvref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVO vg pvref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=4 nf=8 ad=24.4 as=30.5 pd=170 ps=213
+XMVO vg pvref vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=8 nf=4 ad=12.2 as=18.3 pd=85.2 ps=128
 * R_G above the VREF resistor gives the bias-good gate 2.4 VREF at no extra current
 XRG vg vref vss sky130_fd_pr__res_high_po w=0.69 l=147
 XMVPD pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

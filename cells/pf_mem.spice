@@ -75,17 +75,19 @@ XMLA da3 da3 sla vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24
 XRLA sla vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMLB db3 db3 slb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 XRLB slb vss vss sky130_fd_pr__res_high_po w=0.69 l=20
-* B side up to the PMOS source, degenerated like the loads. The PMOS diode is lvt,
-* because a regular one on 0.1 V of high_po left the mirror in triode at ss
+* B side up to the PMOS source. The NMOS mirror is degenerated like the loads, the
+* PMOS diode by 0.2 V. It is lvt, because a regular one on high_po left the NMOS
+* mirror in triode at ss. The loads cannot drop more than 0.1 V, since the pair's
+* A side then leaves saturation at ff and Gm at 20 uA falls under 75 uS
 XMMB gp3 db3 smb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 XRMB smb vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMPM gp3 gp3 spm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XRPM vdd spm vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRPM vdd spm vss sky130_fd_pr__res_high_po w=0.69 l=40
 
 * U3 outputs, B = 2: source from the VREF side, sink from the A side, each on half
 * its diode's resistor so the ratio holds
 XMOP iout gp3 sop vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XROP vdd sop vss sky130_fd_pr__res_high_po w=0.69 l=10
+XROP vdd sop vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMON iout da3 son vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
 XRON son vss vss sky130_fd_pr__res_high_po w=0.69 l=10
 
