@@ -1,4 +1,4 @@
-* pf_mem: autozeroed current memory (U1, T1, C_SH with R_S, C_Y, U3)
+* pf_mem: autozeroed current memory (U1, T1, C_SH with R_S, C_Y, T3, C_H, U3)
 .subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held
 
 * power-down and clamp control inverters
@@ -51,9 +51,9 @@ XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 u1out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
-* U3 bias: 5 uA diode, one 20 uA tail, wide at L 0.5 for 0.1 V above Vdsat at ss.
-* 50 mV of high_po under each halves the tail's flicker; 0.1 V left the tail in
-* triode at ss with the pair at full scale
+* U3 bias: 5 uA diode, one 20 uA tail, 160/0.5 for 70 mV above Vdsat at ss with
+* 50 mV of high_po under each, which halves the tail's flicker. 0.1 V left the tail
+* in triode at ss with the pair at full scale
 XMB3 ib_gm ib_gm sb3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 XRB3 vdd sb3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMB3PD ib_gm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,31 +63,33 @@ XRT3 vdd st3 vss sky130_fd_pr__res_high_po w=0.69 l=5
 * U3 pair, Is = 2 (I_B - I_A): 10 kOhm per side against 1/gm near 6 kOhm gives
 * Gm 85 to 115 uS over corners and the full 20 uA within 0.25 V of VREF.
 * 100/1 lvt sits at gm/ID 15 to 20. Bulk on vdd, because at ff the lvt VSG falls
-* to 0.2 V and the body effect keeps the drains 0.3 V above the NMOS diodes
+* to 0.2 V and the body effect keeps the pair in saturation over its degenerated loads
 XR3A tail3 sa vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=20
 XM3A da3 held sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 XM3B db3 vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
-* U3 loads: 24/8 NMOS diodes on 10 kOhm of high_po. The 0.1 V drop cuts their
-* flicker current about threefold and keeps the diode poles above 3 MHz
+* U3 loads: 24/8 NMOS diodes on high_po, which cuts their flicker current about
+* threefold and keeps the diode poles above 3 MHz. The A side takes 0.1 V, since
+* more puts that side of the pair in triode at ff and Gm at 20 uA under 75 uS.
+* The B side takes 0.15 V at 20 uA: its gate stays on VREF, and its mirror reaches
+* iout doubled
 XMLA da3 da3 sla vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 XRLA sla vss vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMLB db3 db3 slb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-XRLB slb vss vss sky130_fd_pr__res_high_po w=0.69 l=20
-* B side up to the PMOS source. The NMOS mirror is degenerated like the loads, the
-* PMOS diode by 0.2 V. It is lvt, because a regular one on high_po left the NMOS
-* mirror in triode at ss. The loads cannot drop more than 0.1 V, since the pair's
-* A side then leaves saturation at ff and Gm at 20 uA falls under 75 uS
+XRLB slb vss vss sky130_fd_pr__res_high_po w=0.69 l=25
+* B side up to the PMOS source, the NMOS mirror degenerated like its diode and the
+* PMOS diode by 0.15 V. The PMOS is lvt, because a regular one on high_po left the
+* NMOS mirror in triode at ss
 XMMB gp3 db3 smb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-XRMB smb vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+XRMB smb vss vss sky130_fd_pr__res_high_po w=0.69 l=25
 XMPM gp3 gp3 spm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XRPM vdd spm vss sky130_fd_pr__res_high_po w=0.69 l=40
+XRPM vdd spm vss sky130_fd_pr__res_high_po w=0.69 l=30
 
 * U3 outputs, B = 2: source from the VREF side, sink from the A side, each on half
 * its diode's resistor so the ratio holds
 XMOP iout gp3 sop vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
-XROP vdd sop vss sky130_fd_pr__res_high_po w=0.69 l=20
+XROP vdd sop vss sky130_fd_pr__res_high_po w=0.69 l=15
 XMON iout da3 son vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
 XRON son vss vss sky130_fd_pr__res_high_po w=0.69 l=10
 

@@ -49,9 +49,12 @@ DEVICES = {
     "u3": [(f"m.xmem.xm3a.{LVT}", 1), (f"m.xmem.xm3b.{LVT}", 1), (f"m.xmem.xmt3.{PFET}", 2),
            (f"m.xmem.xmb3.{PFET}", 12), (f"m.xmem.xmb3pd.{PFET}", 1), ("r.xmem.xr3a.rbody", 1),
            ("r.xmem.xr3a.rhead", 1), ("r.xmem.xr3b.rbody", 1), (f"m.xmem.xmla.{NFET}", 1),
-           (f"m.xmem.xmlb.{NFET}", 1), (f"m.xmem.xmmb.{NFET}", 1), (f"m.xmem.xmpm.{PFET}", 1),
-           (f"m.xmem.xmop.{PFET}", 1), (f"m.xmem.xmon.{NFET}", 1), (f"m.xmem.xmcla.{NFET}", 1),
-           ("r.xmem.xrs.rbody", 2), ("r.xmem.rs", 1)],
+           (f"m.xmem.xmlb.{NFET}", 1), (f"m.xmem.xmmb.{NFET}", 1), (f"m.xmem.xmpm.{LVT}", 1),
+           (f"m.xmem.xmop.{LVT}", 1), (f"m.xmem.xmon.{NFET}", 1), (f"m.xmem.xmcla.{NFET}", 1),
+           ("r.xmem.xrs.rbody", 2), ("r.xmem.rs", 1), ("r.xmem.xrt3.rbody", 1), ("r.xmem.xrb3.rbody", 1),
+           ("r.xmem.xrla.rbody", 1), ("r.xmem.xrlb.rbody", 1), ("r.xmem.xrmb.rbody", 1),
+           ("r.xmem.xrpm.rbody", 1), ("r.xmem.xrop.rbody", 1), ("r.xmem.xron.rbody", 1),
+           (f"m.xmem.xmt3n.{NFET}", 1), (f"m.xmem.xmt3p.{PFET}", 1)],
     "bias": [(f"m.xbias.xmgm.{NFET}", 4), (f"m.xbias.xmref.{NFET}", 2), ("r.xbias.xrvref.rbody", 1)],
     "other": [(f"m.xdrv.xmin.{NFET}", 1), (f"m.xdrv.xmn1.{NFET}", 1), (f"m.xt2.xmn.{NFET}", 1),
               ("r.xpd.rsh", 1), ("rpd", 1), ("rsample", 1)],
@@ -240,11 +243,11 @@ def test_parts_sum_mismatch_fails(tmp_path, scale, parts_pct):
 
 
 def test_dropped_device_fails(tmp_path):
-    # xmb3 carries 20.9 % of the parts and every line of it is dropped
+    # xmb3 carries 15.65 % of the parts and every line of it is dropped
     powers = device_powers(U3_DOMINANT)
     lines = [line for line in totals_lines(powers) if ".xmem.xmb3." not in line]
     write_run(tmp_path, lines, log_lines(spot_pa(powers)))
-    assert_fails(tmp_path, r"device powers sum to 79\.13 % of inoise_total squared")
+    assert_fails(tmp_path, r"device powers sum to 84\.35 % of inoise_total squared")
 
 
 def test_shares_short_of_100_fail(tmp_path):
@@ -401,13 +404,13 @@ def test_real_run_without_components(tmp_path, run):
 
 # Extracted core: pf_mem's devices renumbered, blocks taken from their nets
 
-PINS = {"u1": "d1 vref tail1 vdd", "u3": "da3 a sa vdd"}
+PINS = {"u1": "d1 vref tail1 vdd", "u3": "da3 held sa vdd"}
 
 
 def extracted_run(folder, shares=U1_DOMINANT, drop_netlist_device=False, drop_noise_device=False):
     powers = device_powers(shares)
     renamed = {}
-    cells = ["* pf_mem, extracted", ".subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a"]
+    cells = ["* pf_mem, extracted", ".subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held"]
     for device, power in powers.items():
         parts = device.split(".")
         if len(parts) < 3 or parts[1] != "xmem":
