@@ -13,7 +13,7 @@ Vtia ib_tia_s ib_tia 0
 Vint ib_int_s ib_int 0
 Vgm ib_gm_s ib_gm 0
 Xtia vdd 0 ib_tia vref sum sum out pd pf_tia
-Xmem vdd 0 ib_int ib_gm vref 0 vdd p p y pd bgood u1out a held pf_mem
+Xmem vdd 0 ib_int ib_gm vref 0 vdd p p y pd bgood u1out a held vref pf_mem
 Vp p 0 0.5
 Vy y 0 0.5
 Va a 0 0.5

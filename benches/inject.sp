@@ -17,7 +17,7 @@ Iref 0 iref PWL(0 0 2u 0 3u 10u)
 Rref iref 0 10meg
 
 * circuit: the top's blocks with Is sensed
-Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held frontend_open
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held heldb frontend_open
 Vis iout p 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 PWL(0 0 {20u+edge} 0 {20u+100n} 20u {78u+edge} 20u {78u+100n} 0)

@@ -11,11 +11,12 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks with the probe between U1's output and A, servos on held and Y
-Xfe vdd 0 iref pd sample p iout sum sum out vref y u1out a held frontend_open
+Xfe vdd 0 iref pd sample p iout sum sum out vref y u1out a held heldb frontend_open
 Vis iout p 0
 Xprobe u1out a tian_probe
 Xservo held out vref hold_servo
 Xfollow y a held follow_servo
+Xreset heldb vref reset_servo
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u
 Cload out 0 2p

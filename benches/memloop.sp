@@ -11,7 +11,7 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks with the probe between U3's output and P
-Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held frontend_open
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held heldb frontend_open
 Xprobe iout p tian_probe
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u

@@ -11,7 +11,7 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks, with inn broken from sum and Is sensed
-Xfe vdd 0 iref pd sample p iout inn sum out vref y a a held frontend_open
+Xfe vdd 0 iref pd sample p iout inn sum out vref y a a held heldb frontend_open
 Vis iout p 0
 Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
@@ -20,6 +20,7 @@ Cload out 0 2p
 .param servo_gm=5e-10
 Xservo held out vref hold_servo gservo={servo_gm}
 Xfollow y a held follow_servo
+Xreset heldb vref reset_servo
 
 * lone copies of the R_f segments, for the tempco that ngspice drops
 Vrx rx 0 10m

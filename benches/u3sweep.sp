@@ -7,7 +7,7 @@ Vpd pd 0 0
 Vbgood bgood 0 {vdd}
 Xiref iref 0 iref_source
 Xbias vdd 0 iref pd vref ib_tia ib_int ib_gm bgood_unused pf_bias
-Xmem vdd 0 ib_int ib_gm vref 0 vdd p iout y pd bgood u1out held held pf_mem
+Xmem vdd 0 ib_int ib_gm vref 0 vdd p iout y pd bgood u1out held held vref pf_mem
 Vheld held 0 0.3
 Vis iout pnode 0
 * P is set to VREF, where the TIA or the memory loop holds it

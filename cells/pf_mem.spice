@@ -1,5 +1,5 @@
 * pf_mem: autozeroed current memory (U1, T1, C_SH with R_S, C_Y, T3, C_H, U3)
-.subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held
+.subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held heldb
 
 * power-down and clamp control inverters
 XMPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,6 +32,13 @@ XMT3P a s1b held vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * C_H 1 pF, top plate on held, bottom plate on VREF so that VREF stays common-mode to U3.
 * With R_S it puts a pole at A near 20 MHz; 4 pF cost the memory loop 9 deg
 XCH held vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* T4 and C_HB copy T3 and C_H on U3's VREF input, so that the pair's gate-to-well
+* capacitance (about 0.14 pF to vdd) and the switch charge move both gates alike.
+* With held alone, 10 mV on vdd moved held by 1.25 mV and the held current by 130 nA
+XMT4N vref s1 heldb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4P vref s1b heldb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHB heldb vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * U1 bias: 5 uA diode, 10 uA tail, wide at L 0.5 so the tail keeps its headroom at ss
 XMB1 ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -67,7 +74,7 @@ XRT3 vdd st3 vss sky130_fd_pr__res_high_po w=0.69 l=5
 XR3A tail3 sa vss sky130_fd_pr__res_high_po w=0.69 l=20
 XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=20
 XM3A da3 held sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
-XM3B db3 vref sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
+XM3B db3 heldb sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
 * U3 loads: 24/8 NMOS diodes on high_po, which cuts their flicker current about
 * threefold and keeps the diode poles above 3 MHz. The A side takes 0.1 V, since

@@ -54,7 +54,8 @@ DEVICES = {
            ("r.xmem.xrs.rbody", 2), ("r.xmem.rs", 1), ("r.xmem.xrt3.rbody", 1), ("r.xmem.xrb3.rbody", 1),
            ("r.xmem.xrla.rbody", 1), ("r.xmem.xrlb.rbody", 1), ("r.xmem.xrmb.rbody", 1),
            ("r.xmem.xrpm.rbody", 1), ("r.xmem.xrop.rbody", 1), ("r.xmem.xron.rbody", 1),
-           (f"m.xmem.xmt3n.{NFET}", 1), (f"m.xmem.xmt3p.{PFET}", 1)],
+           (f"m.xmem.xmt3n.{NFET}", 1), (f"m.xmem.xmt3p.{PFET}", 1),
+           (f"m.xmem.xmt4n.{NFET}", 1), (f"m.xmem.xmt4p.{PFET}", 1)],
     "bias": [(f"m.xbias.xmgm.{NFET}", 4), (f"m.xbias.xmref.{NFET}", 2), ("r.xbias.xrvref.rbody", 1)],
     "other": [(f"m.xdrv.xmin.{NFET}", 1), (f"m.xdrv.xmn1.{NFET}", 1), (f"m.xt2.xmn.{NFET}", 1),
               ("r.xpd.rsh", 1), ("rpd", 1), ("rsample", 1)],
@@ -243,11 +244,11 @@ def test_parts_sum_mismatch_fails(tmp_path, scale, parts_pct):
 
 
 def test_dropped_device_fails(tmp_path):
-    # xmb3 carries 15.65 % of the parts and every line of it is dropped
+    # xmb3 carries 14.9 % of the parts and every line of it is dropped
     powers = device_powers(U3_DOMINANT)
     lines = [line for line in totals_lines(powers) if ".xmem.xmb3." not in line]
     write_run(tmp_path, lines, log_lines(spot_pa(powers)))
-    assert_fails(tmp_path, r"device powers sum to 84\.35 % of inoise_total squared")
+    assert_fails(tmp_path, r"device powers sum to 85\.09 % of inoise_total squared")
 
 
 def test_shares_short_of_100_fail(tmp_path):
@@ -385,7 +386,8 @@ def test_real_run(run):
     log = (folder / "run.log").read_text()
     spot = float(re.findall(r"^in_spot_pa = (\S+)$", log, re.M)[-1])
     assert figures["in_pa"] == pytest.approx(math.hypot(spot, figures["noise_xhigh_added_pa"]), rel=1e-6)
-    assert figures["noise_xhigh_added_pa"] == pytest.approx(0.295, rel=0.01)
+    # the recorded R_f is 104.27 kOhm with a 52.27 kOhm xhigh segment at 27 C
+    assert figures["noise_xhigh_added_pa"] == pytest.approx(0.2823, rel=0.01)
 
 
 @pytest.mark.parametrize("run", REAL_RUNS)
@@ -410,7 +412,7 @@ PINS = {"u1": "d1 vref tail1 vdd", "u3": "da3 held sa vdd"}
 def extracted_run(folder, shares=U1_DOMINANT, drop_netlist_device=False, drop_noise_device=False):
     powers = device_powers(shares)
     renamed = {}
-    cells = ["* pf_mem, extracted", ".subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held"]
+    cells = ["* pf_mem, extracted", ".subckt pf_mem vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held heldb"]
     for device, power in powers.items():
         parts = device.split(".")
         if len(parts) < 3 or parts[1] != "xmem":

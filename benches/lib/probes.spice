@@ -28,6 +28,11 @@ Gsrv 0 held out vref {gservo}
 Gfol 0 y a held {gservo}
 .ends follow_servo
 
+* reset servo: 1 nS from heldb to VREF, where T4 left it; noiseless, unlike a resistor
+.subckt reset_servo heldb vref gservo=1e-9
+Grst heldb vref heldb vref {gservo}
+.ends reset_servo
+
 * reference current: 10 uA behind 10 MOhm, not drawn from vdd
 .subckt iref_source iref vss ion=10u
 Iref vss iref DC {ion}

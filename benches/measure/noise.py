@@ -26,13 +26,14 @@ FEEDBACK = ("xrf1", "xrf2")
 U1 = ("xm1a", "xm1b", "xmn1", "xmn2", "xmn3", "xmn4", "xmp3", "xmp4",
       "xmt1", "xmb1", "xmb1pd", "xmt1n", "xmt1p")
 U3 = ("xm3a", "xm3b", "xmt3", "xmb3", "xmb3pd", "xr3a", "xr3b", "xmla", "xmlb", "xmmb", "xmpm",
-      "xmop", "xmon", "xrt3", "xrb3", "xrla", "xrlb", "xrmb", "xrpm", "xrop", "xron", "xmt3n", "xmt3p")
+      "xmop", "xmon", "xrt3", "xrb3", "xrla", "xrlb", "xrmb", "xrpm", "xrop", "xron", "xmt3n", "xmt3p",
+      "xmt4n", "xmt4p")
 BLOCKS = ("rf", "u2", "u1", "u3", "bias", "other")
 
 # Nets of U1 and U3 inside pf_mem, for an extracted core whose devices are renumbered
 U1_NETS = frozenset({"tail1", "d1", "d2", "d4", "u1out", "ib_int", "y"})
-U3_NETS = frozenset({"tail3", "sa", "sb", "da3", "db3", "gp3", "ib_gm", "held", "st3", "sb3", "sla",
-                     "slb", "smb", "spm", "sop", "son"})
+U3_NETS = frozenset({"tail3", "sa", "sb", "da3", "db3", "gp3", "ib_gm", "held", "heldb", "st3", "sb3",
+                     "sla", "slb", "smb", "spm", "sop", "son"})
 NOISY_MODELS = ("fet", "res_")
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -172,7 +173,7 @@ def extracted_blocks(path):
             raise MeasureError(f"{path}: cannot read the pins of {words[0]}")
         nets, model = set(fields[:-1]), fields[-1]
         # U3 first, since its tail and loads also touch vdd and vss; T1 and
-        # U1's bias go with U1, T3 (on held) and the clamps and inverters with U3
+        # U1's bias go with U1, T3 and T4 (on held, heldb) and the clamps and inverters with U3
         # as on the schematic
         blocks[words[0]] = "u3" if nets & U3_NETS else "u1" if nets & U1_NETS else "u3"
         if any(kind in model for kind in NOISY_MODELS):

@@ -14,13 +14,14 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit in hold, the servo on held holding OUT at VREF and A following held
-Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held frontend_open
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held heldb frontend_open
 Vis iout p 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 1
 Cload out 0 2p
 Xservo held out vref hold_servo
 Xfollow y a held follow_servo
+Xreset heldb vref reset_servo
 
 * res_xhigh_po has a false solution far above the rails
 .nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45

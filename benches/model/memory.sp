@@ -16,7 +16,7 @@ Iref 0 iref PWL(0 0 {trel} 0 {trel+1u} 10u)
 Rref iref 0 10meg
 
 * circuit with Is sensed
-Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held frontend_open
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held heldb frontend_open
 Vis iout p 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 PWL(0 20u {tstep} 20u {tstep+100n} 19u)
