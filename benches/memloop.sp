@@ -17,7 +17,7 @@ Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u
 Cload out 0 2p
 
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45 v(heldb)=0.5
 
 .control
 set num_threads=1

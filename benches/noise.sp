@@ -28,7 +28,7 @@ Vrh rh 0 0.1
 Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45 v(heldb)=0.45
 
 .control
 set num_threads=1

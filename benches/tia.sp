@@ -45,7 +45,7 @@ Ermp4g rmp4g 0 xfe.xmem.d4 0 1
 XRMP4 rmp4d rmp4g vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45 v(heldb)=0.45
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ def test_tia_with_servo_gives_figures():
 
 
 def test_tia_without_servo_fails_its_operating_point():
-    # Y has no DC path without the servo, so OUT and the held current leave
+    # held has no DC path without the servo, so OUT and the held current leave
     # their targets and the deck must withhold every figure.
     output = run_bench("tia", "--at", "servo_gm=0")
     assert not figures(output, "zt_kohm"), output

@@ -24,7 +24,7 @@ Xfollow y a held follow_servo
 Xreset heldb vref reset_servo
 
 * res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45 v(heldb)=0.45
 
 .control
 set num_threads=1
