@@ -300,7 +300,7 @@ Held current taken off U1 in hold
 
 In hold, U1 kept driving A, so its noise reached the held current through
 U3's Gm and gave 72% of the 48.1 pA/rtHz at tt. U3's A input is now the node
-``held``, which T3 (a minimum transmission gate switched with T1) connects to A
+``held``, which T3 (a 1/0.15 um transmission gate switched with T1) connects to A
 while sampling and in power-down. C_H holds it in hold, with its bottom plate
 on VREF. T1 and T3 open on the same edge. T3 is off within a nanosecond, while
 U1 needs some hundreds of nanoseconds to carry T1's charge from Y to A, so
@@ -315,12 +315,19 @@ crossover. C_Y moved from vss to VREF cost another 9 deg, because VREF's own
 With ``held`` alone, 10 mV of 4 kHz on vdd moved ``held`` by 1.25 mV and the
 held current by 130 nA at tt, through the pair's gate-to-well capacitance (the
 pair's well is vdd, about 0.14 pF against C_H). T4 and C_HB now hold U3's VREF
-input (``heldb``) in the same way, so both gates move alike. The held current
-then moves by 33 nA at tt, 40 nA at ss and 105 nA at ff for 10 mV on vdd. With
-the pair's well fed from a quiet source in a trial deck, the ff figure fell to
-11 nA, so the body effect of the pair's well is now the main path. A diode-fed
-well was tried and dropped: its potential sat anywhere from vdd to 0.45 V below
-it over the corners, once below the pair's sources at ss.
+input (``heldb``) in the same way, so both gates move alike. The project has
+no supply bench yet. In the noise deck with 10 mV of 4 kHz on vdd instead, OUT
+moves by the equivalent of 30 nA at the input (through the simulated
+transimpedance at 4 kHz) at tt, 36 nA at ss and 104 nA at ff, where the design
+before this work gave 41, 66 and 36 nA. VREF moves by 0.19 mV at tt instead of
+0.59 mV. With the pair's well fed from a quiet source in a trial deck, the
+held current's part at ff fell from 105 to 11 nA, so the body effect of the
+pair's well (on vdd) is now the main path, and it grows with the pair's
+imbalance at 20 uA. The B-side loads at 0.15 V add to it: with both sides at
+0.1 V the ff figure is 74 nA, and the noise at ff rises from 10.0 to 11.0
+pA/rtHz. A diode-fed well was tried and dropped: its potential sat anywhere
+from vdd to 0.45 V below it over the corners, once below the pair's sources at
+ss.
 
 The hold benches need a DC path for the floating nodes. The hold servo now
 feeds ``held`` from OUT - VREF at 0.5 nS (a weaker servo lost to the junctions'
