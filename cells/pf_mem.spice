@@ -58,23 +58,24 @@ XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 u1out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
-* U3 bias: 5 uA diode, one 20 uA tail, 160/0.5 for 70 mV above Vdsat at ss with
-* 50 mV of high_po under each, which halves the tail's flicker. 0.1 V left the tail
-* in triode at ss with the pair at full scale
-XMB3 ib_gm ib_gm sb3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+* U3 bias: 5 uA diode, one 20 uA tail at L 1, whose output conductance sets most
+* of the held current's supply ripple: the pair splits a tail ripple 3:1 at 20 uA.
+* 50 mV of high_po under each halves the tail's flicker; 0.1 V left the tail in
+* triode at ss with the pair at full scale
+XMB3 ib_gm ib_gm sb3 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82 ps=103
 XRB3 vdd sb3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 XMB3PD ib_gm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 tail3 ib_gm st3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+XMT3 tail3 ib_gm st3 vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=330 ps=350
 XRT3 vdd st3 vss sky130_fd_pr__res_high_po w=0.69 l=5
 
-* U3 pair, Is = 2 (I_B - I_A): 10 kOhm per side against 1/gm near 6 kOhm gives
-* Gm 85 to 115 uS over corners and the full 20 uA within 0.25 V of VREF.
-* 100/1 lvt sits at gm/ID 15 to 20. Bulk on vdd, because at ff the lvt VSG falls
-* to 0.2 V and the body effect keeps the pair in saturation over its degenerated loads
-XR3A tail3 sa vss sky130_fd_pr__res_high_po w=0.69 l=20
-XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=20
-XM3A da3 held sa vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
-XM3B db3 heldb sb vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
+* U3 pair, Is = 2 (I_B - I_A): 6 kOhm per side against 1/gm near 6 kOhm gives
+* Gm 75 to 110 uS over corners and the full 20 uA within 0.25 V of VREF.
+* 100/1 lvt sits at gm/ID 15 to 20. The well is on the tail, not vdd: on vdd its
+* gate-to-well capacitance put vdd's ripple on the 1 pF hold capacitors, 100 nA at ff
+XR3A tail3 sa vss sky130_fd_pr__res_high_po w=0.69 l=12
+XR3B tail3 sb vss sky130_fd_pr__res_high_po w=0.69 l=12
+XM3A da3 held sa tail3 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
+XM3B db3 heldb sb tail3 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=103 ps=123
 
 * U3 loads: 24/8 NMOS diodes on high_po, which cuts their flicker current about
 * threefold and keeps the diode poles above 3 MHz. The A side takes 0.1 V, since
