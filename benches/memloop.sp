@@ -11,13 +11,13 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks with the probe between U3's output and P
-Xfe vdd 0 iref pd sample p iout sum sum out vref y a a frontend_open
+Xfe vdd 0 iref pd sample p iout sum sum out vref y a a held heldb frontend_open
 Xprobe iout p tian_probe
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u
 Cload out 0 2p
 
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45 v(heldb)=0.5
 
 .control
 set num_threads=1

@@ -11,14 +11,16 @@ Rsample samplesrc sample 1k
 Xiref iref 0 iref_source
 
 * circuit: the top's blocks, with inn broken from sum and Is sensed
-Xfe vdd 0 iref pd sample p iout inn sum out vref y a a frontend_open
+Xfe vdd 0 iref pd sample p iout inn sum out vref y a a held heldb frontend_open
 Vis iout p 0
 Vinj inn sum DC 0 AC 0
 Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0
 Cload out 0 2p
-.param servo_gm=1e-9
-Xservo y out vref hold_servo gservo={servo_gm}
+.param servo_gm=5e-10
+Xservo held out vref hold_servo gservo={servo_gm}
+Xfollow y a held follow_servo
+Xreset heldb vref reset_servo
 
 * lone copies of the R_f segments, for the tempco that ngspice drops
 Vrx rx 0 10m
@@ -43,7 +45,7 @@ Ermp4g rmp4g 0 xfe.xmem.d4 0 1
 XRMP4 rmp4d rmp4g vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45 v(held)=0.45 v(heldb)=0.45
 
 .control
 set num_threads=1

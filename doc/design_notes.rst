@@ -294,3 +294,100 @@ model's bgood never rose, and its READY never did either. The bench now takes
 a rise after the ramp's end as a trip at the full 10 uA with the rest as
 bgood's delay (``bias_delay_s``), and the model bench meets both of its rows
 there (0.0009% and 83.2 kOhm).
+
+Held current taken off U1 in hold
+---------------------------------
+
+In hold, U1 kept driving A, so its noise reached the held current through
+U3's Gm and gave 72% of the 48.1 pA/rtHz at tt. U3's A input is now the node
+``held``, which T3 (a 1/0.15 um transmission gate switched with T1) connects to A
+while sampling and in power-down. C_H holds it in hold, with its bottom plate
+on VREF. T1 and T3 open on the same edge. T3 is off within a nanosecond, while
+U1 needs some hundreds of nanoseconds to carry T1's charge from Y to A, so
+neither charge reaches ``held``.
+
+The first C_H of 4 pF cost the memory loop 9 deg at tt, because it sits on
+A through T3 and, with R_S, puts a pole near 6 MHz, close enough to the 0.8 MHz
+crossover. C_Y moved from vss to VREF cost another 9 deg, because VREF's own
+5 pF bypass then shares Y's swing. Both are now 1 pF, and the memory loop keeps
+56.9 deg at ff.
+
+With ``held`` alone, 10 mV of 4 kHz on vdd moved ``held`` by 1.25 mV and the
+held current by 130 nA at tt, through the pair's gate-to-well capacitance (the
+pair's well is vdd, about 0.14 pF against C_H). T4 and C_HB now hold U3's VREF
+input (``heldb``) in the same way, so both gates move alike. The project has
+no supply bench yet. In the noise deck with 10 mV of 4 kHz on vdd instead, OUT
+moves by the equivalent of 30 nA at the input (through the simulated
+transimpedance at 4 kHz) at tt, 36 nA at ss and 104 nA at ff, where the design
+before this work gave 41, 66 and 36 nA. VREF moves by 0.19 mV at tt instead of
+0.59 mV. With the pair's well fed from a quiet source in a trial deck, the
+held current's part at ff fell from 105 to 11 nA, so the body effect of the
+pair's well (on vdd) is now the main path, and it grows with the pair's
+imbalance at 20 uA. The B-side loads at 0.15 V add to it: with both sides at
+0.1 V the ff figure is 74 nA, and the noise at ff rises from 10.0 to 11.0
+pA/rtHz. A diode-fed well was tried and dropped: its potential sat anywhere
+from vdd to 0.45 V below it over the corners, once below the pair's sources at
+ss.
+
+The hold benches need a DC path for the floating nodes. The hold servo now
+feeds ``held`` from OUT - VREF at 0.5 nS (a weaker servo lost to the junctions'
+gmin and left OUT several mV off VREF). A follow servo of 1 nS into Y holds A
+at ``held``, and a reset servo of 1 nS holds ``heldb`` at VREF. Without
+``v(held)`` and ``v(heldb)`` in the nodesets, the memory loop's sampling
+operating point at ss fell on a false solution with the held current at
+-214 uA. That bench needs ``v(heldb)`` at 0.5 V, while the hold benches find
+their point at ff only with 0.45 V, so the two kinds of bench differ there.
+
+Noise of the held current
+-------------------------
+
+The figures below are from ``signoff sim signoff/photofront.toml noise
+--schematic``. Each attempt keeps the ones before it.
+
+==  ===========================================================  =====  =====  =====  ==============
+#   Change                                                       tt     ss     ff     U1/U3/bias (%)
+==  ===========================================================  =====  =====  =====  ==============
+0   design before this work                                      48.1                 71 / 26 / 2
+1   T3 and C_H, C_Y on VREF                                      30.7                 0 / 64 / 35
+2   U3's loads, mirrors and outputs on 0.1 V of high_po          19.8                 0 / 33 / 63
+3   VREF's PMOS at L 4 on its own diode, VREF sink of four       13.5   13.5   11.8   0 / 52 / 40
+    units, U3's tail on high_po, lvt PMOS mirror
+4   VREF's PMOS at W/L 5 and L 8, sink of sixteen units, U3's    12.4   11.8   10.8   0 / 57 / 34
+    PMOS mirror at 0.2 V
+5   U3's B-side loads at 0.15 V, PMOS mirror at 0.15 V           11.8   11.7   9.6    0 / 56 / 33
+6   T4 and C_HB on U3's VREF input                               11.2   10.9   10.0   0 / 62 / 27
+==  ===========================================================  =====  =====  =====  ==============
+
+Figures are in pA/rtHz, shares at tt. U2 and R_f take the rest (11% at tt in
+the last row).
+
+None reaches the stretch row. The largest single part at tt is U3's bias
+mirror in pf_bias (XMGM, 6 pA/rtHz): its fractional noise times the held
+current reaches the output whatever the tail's ratio or degeneration. Made of
+sixteen of its 4/8 units in a trial deck, it took the tt figure from 12.4 to
+10.9 pA/rtHz. The next parts are U3's B-side NMOS diode and mirror (about
+4 pA/rtHz each) and U2's NMOS mirrors in pf_tia (2.2 pA/rtHz each). Longer U3
+loads (36/12) took the tt figure to 11.1 pA/rtHz but the memory loop to 46 deg
+at ff. A larger drop on the A-side loads (0.15 V) took Gm at 20 uA to 72 uS at
+ff, under the 75 uS of ``transconductor_gm``.
+
+Headroom at ss after degeneration
+---------------------------------
+
+A regular PMOS diode for U3's B side on 0.1 V of high_po left the NMOS mirror
+below it in triode at ss, so U3 could source only 19.8 uA. That diode and the
+PMOS output are lvt now. A tail degenerated by 0.1 V also went into triode at
+ss with the pair at full scale, and the tail's 50 mV of high_po needed a tail
+twice as wide (160/0.5) to keep 70 mV above saturation.
+
+VREF and the bias-good detector
+-------------------------------
+
+VREF's PMOS mirror first moved to L = 4 um on the same diode that the
+bias-good detector's pull-up (XMBGU, L = 0.5 um) mirrors. The pull-up's ratio
+moved so far that bgood never rose at ff, and the hold benches there found A
+clamped at vss. VREF now has its own diode (XMVL), and the detector keeps the
+old one. The long VREF source no longer rises with vdd at ff, so VREF spans
+0.41 to 0.51 V over the corners instead of 0.45 to 0.49 V. XMVO's width sets
+where bias-good trips: at ff and -40 C it trips at 94.7% of IREF, against
+95% allowed.
