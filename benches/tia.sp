@@ -95,6 +95,16 @@ foreach light 0 20e-6
       set headroom = "$&margin"
       set headroom_device = xtia.xmp4
     end
+    let margin = 1000*(abs(@m.xfe.xtia.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfe.xtia.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xtia.xm1
+    end
+    let margin = 1000*(abs(@m.xfe.xtia.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfe.xtia.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    if margin < $headroom
+      set headroom = "$&margin"
+      set headroom_device = xtia.xm2
+    end
     * pf_mem through its replicas
     let margin = 1000*(abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrmt1.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $headroom

@@ -14,11 +14,14 @@ XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=5.8 pd=23
 XM1 d1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.7 as=20.3 pd=148 ps=160
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.7 as=20.3 pd=148 ps=160
 
-* NMOS diodes 4/1 and x3 mirrors: 15 uA outputs drive 8 uA into R_f at full swing
-XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 out d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
-XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* NMOS diodes 8/2 and x3 mirrors: 15 uA outputs drive 8 uA into R_f at full swing.
+* Their flicker noise sets U2's share of the input noise, so the area is four times
+* that of a 4/1 at the same VGS, which keeps the pair's drain low at ff. Longer
+* still pulls the mirror poles under the 16 MHz crossover while sampling
+XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+XMN2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
+XMN3 out d1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
+XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
 
 * PMOS mirror to the output, 30/0.5 near weak inversion for swing to 1.4 V
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
