@@ -91,12 +91,13 @@ XRLB slb vss vss sky130_fd_pr__res_high_po w=0.69 l=25
 * NMOS mirror in triode at ss
 XMMB gp3 db3 smb vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 XRMB smb vss vss sky130_fd_pr__res_high_po w=0.69 l=25
-XMPM gp3 gp3 spm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+XMPM gp3 gp3 spm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
 XRPM vdd spm vss sky130_fd_pr__res_high_po w=0.69 l=30
 
 * U3 outputs, B = 2: source from the VREF side, sink from the A side, each on half
-* its diode's resistor so the ratio holds
-XMOP iout gp3 sop vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+* its diode's resistor so the ratio holds. The PMOS pair is at L 4, because at L 2
+* XMOP's own output conductance carried 4 nA of a 10 mV vdd ripple into P
+XMOP iout gp3 sop vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
 XROP vdd sop vss sky130_fd_pr__res_high_po w=0.69 l=15
 XMON iout da3 son vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=6.96 as=10.4 pd=49.2 ps=73.7
 XRON son vss vss sky130_fd_pr__res_high_po w=0.69 l=10
