@@ -4,49 +4,65 @@ import pathlib
 
 import gdstk
 
-# devices: type, drain gate source, total W, L, fingers drawn
+# devices: type, drain gate source body, total W, L, fingers drawn
 DEVICES = """
-MPDP   p     pdb    pd     vdd    1     0.15  1
-MPDN   n     pdb    pd     vss    0.5   0.15  1
-MCKP   p     clamp  bgood  vdd    1     0.15  1
-MCKN   n     clamp  bgood  vss    0.5   0.15  1
-MT1N   n     sense  s1     y      4     0.5   1
-MT1P   p     sense  s1b    y      2     0.5   1
-MB1    p     ib_int ib_int vdd    10    0.5   2
-MB1PD  p     ib_int pdb    vdd    1     0.15  1
-MT1    p     tail1  ib_int vdd    20    0.5   4
-M1A    plvt  d1     vref   tail1  60    0.5   6
-M1B    plvt  d2     y      tail1  60    0.5   6
-MN1    n     d1     d1     vss    4     1     2
-MN2    n     d2     d2     vss    4     1     2
-MN3    n     u1out  d1     vss    12    1     6
-MN4    n     d4     d2     vss    12    1     6
-MP3    p     d4     d4     vdd    30    0.5   8
-MP4    p     u1out  d4     vdd    30    0.5   8
-MB3    p     ib_gm  ib_gm  vdd    20    0.5   4
-MB3PD  p     ib_gm  pdb    vdd    1     0.15  1
-MT3    p     tail3  ib_gm  vdd    80    0.5   16
-M3A    plvt  da3    a      sa     100   1     8
-M3B    plvt  db3    vref   sb     100   1     8
-MLA    n     da3    da3    vss    24    8     2
-MLB    n     db3    db3    vss    24    8     2
-MMB    n     gp3    db3    vss    24    8     2
-MON    n     iout   da3    vss    48    8     4
-MPM    p     gp3    gp3    vdd    16    2     2
-MOP    p     iout   gp3    vdd    32    2     4
-MCLA   n     a      clamp  vss    1     0.15  1
-MCLP   n     iout   clamp  vss    4     0.15  1
+MPDP   p     pdb    pd     vdd    vdd    1     0.15  1
+MPDN   n     pdb    pd     vss    vss    0.5   0.15  1
+MCKP   p     clamp  bgood  vdd    vdd    1     0.15  1
+MCKN   n     clamp  bgood  vss    vss    0.5   0.15  1
+MT1N   n     sense  s1     y      vss    4     0.5   1
+MT1P   p     sense  s1b    y      vdd    2     0.5   1
+MT3N   n     a      s1     held   vss    1     0.15  1
+MT3P   p     a      s1b    held   vdd    1     0.15  1
+MT4N   n     vref   s1     heldb  vss    1     0.15  1
+MT4P   p     vref   s1b    heldb  vdd    1     0.15  1
+MB1    p     ib_int ib_int vdd    vdd    10    0.5   2
+MB1PD  p     ib_int pdb    vdd    vdd    1     0.15  1
+MT1    p     tail1  ib_int vdd    vdd    20    0.5   4
+M1A    plvt  d1     vref   tail1  vdd    60    0.5   6
+M1B    plvt  d2     y      tail1  vdd    60    0.5   6
+MN1    n     d1     d1     vss    vss    4     1     2
+MN2    n     d2     d2     vss    vss    4     1     2
+MN3    n     u1out  d1     vss    vss    12    1     6
+MN4    n     d4     d2     vss    vss    12    1     6
+MP3    p     d4     d4     vdd    vdd    30    0.5   8
+MP4    p     u1out  d4     vdd    vdd    30    0.5   8
+MB3    p     ib_gm  ib_gm  sb3    vdd    80    1     8
+MB3PD  p     ib_gm  pdb    vdd    vdd    1     0.15  1
+MT3    p     tail3  ib_gm  st3    vdd    320   1     32
+M3A    plvt  da3    held   sa     tail3  100   1     8
+M3B    plvt  db3    heldb  sb     tail3  100   1     8
+MLA    n     da3    da3    sla    vss    24    8     2
+MLB    n     db3    db3    slb    vss    24    8     2
+MMB    n     gp3    db3    smb    vss    24    8     2
+MON    n     iout   da3    son    vss    48    8     4
+MPM    plvt  gp3    gp3    spm    vdd    16    2     2
+MOP    plvt  iout   gp3    sop    vdd    32    2     4
+MCLA   n     a      clamp  vss    vss    1     0.15  1
+MCLP   n     iout   clamp  vss    vss    4     0.15  1
 """
-# res_high_po bars: ends, W, L
-RESISTORS = {"RS": ("ns", "a", 0.69, 14), "R3A": ("tail3", "sa", 0.69, 20), "R3B": ("tail3", "sb", 0.69, 20)}
+# res_high_po bars on the substrate: ends, W, L
+RESISTORS = {
+    "RS": ("ns", "a", 0.69, 14),
+    "R3A": ("tail3", "sa", 0.69, 12),
+    "R3B": ("tail3", "sb", 0.69, 12),
+    "RB3": ("vdd", "sb3", 0.69, 20),
+    "RT3": ("vdd", "st3", 0.69, 5),
+    "RLA": ("sla", "vss", 0.69, 20),
+    "RLB": ("slb", "vss", 0.69, 25),
+    "RMB": ("smb", "vss", 0.69, 25),
+    "RPM": ("vdd", "spm", 0.69, 30),
+    "ROP": ("vdd", "sop", 0.69, 15),
+    "RON": ("son", "vss", 0.69, 10),
+}
 # MIM plates: top, bottom, side
-CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vref", 38.5)}
+CAPS = {"CSH": ("y", "ns", 50), "CY": ("y", "vref", 22), "CH": ("held", "vref", 22), "CHB": ("heldb", "vref", 22)}
 
 DEVICE = {}
 for line in DEVICES.split("\n"):
     if line.strip():
-        name, kind, drain, gate, source, width, length, fingers = line.split()
-        DEVICE[name] = (kind, drain, gate, source, float(width), float(length), int(fingers))
+        name, kind, drain, gate, source, body, width, length, fingers = line.split()
+        DEVICE[name] = (kind, drain, gate, source, float(width), float(length), int(fingers), body)
 
 # rows from the bottom up, by well; "dummy" is a finger with gate, source and drain on the rail
 def units(pattern, **devices):
@@ -55,7 +71,10 @@ def units(pattern, **devices):
 
 
 NMOS_ROWS = [
-    {"islands": [["RS"], ["R3A"], ["R3B"]]},
+    {"islands": [["RLA"], ["RS"]]},
+    {"islands": [["R3A"], ["R3B"], ["RON"]]},
+    {"islands": [["RMB"], ["RB3"], ["ROP"]]},
+    {"islands": [["RPM"], ["RLB"], ["RT3"]]},
     {"islands": [["dummy", "MMB", "MLB", "MLB", "MMB", "dummy"]]},
     {"islands": [["dummy"] + units("ABA", A="MON", B="MLA") + ["dummy"]]},
     {"islands": [["MPDN", "MCKN"], ["MCLA"], ["MCLP"]]},
@@ -68,23 +87,32 @@ NMOS_ROWS = [
                  ["dummy"] + "MN4 MN4 MN4 MN2 MN2 MN4 MN4 MN4".split() + ["dummy"]],
      "above": "u1out vss d4 d1 d2"},
 ]
-# U1's mirrors sit on both sides of the well edge next to its pair, to keep d1, d2 and d4 short
+# U1's mirrors sit on both sides of the well edge next to its pair, to keep d1, d2 and d4 short.
+# The bias row goes on top, so that only quiet tracks face U3's pair across the well edge.
 PMOS_ROWS = [
     {"islands": [["dummy"] + units("ABBABAAB", A="MP3", B="MP4") + ["dummy"],
                  ["dummy"] + "M1A M1B M1B M1A".split() * 3 + ["dummy"]],
      "above": "u1out vdd d4 d1 tail1 d2"},
     {"islands": [["MT1P"]], "shield": "vss", "right": True},
     {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
+    {"islands": [["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"]]},
     {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
-                 ["dummy"] + units("AABAAAABAA", A="MT3", B="MB3") + ["dummy"]]},
-    {"islands": [["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"],
-                 ["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
+                 ["dummy"] + units("AAAABAAAABBAAAABAAAA", A="MT3", B="MB3") + ["dummy"]]},
+]
+# U3's pair in its own well on tail3
+PAIR_ROWS = [
+    {"islands": [["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
                  + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]]},
 ]
-# left buses, in order from the edge; y and ns run on the right, next to the capacitors.
+# T3 and T4 side by side below their hold capacitors; held and heldb leave on the tracks
+# next to the row, s1 and s1b on the far side between vss shields
+SWITCH_P_ROWS = [{"islands": [["MT3P"], ["MT4P"]], "shield": "vss", "right": True, "above": "held heldb a vref"}]
+SWITCH_N_ROWS = [{"islands": [["MT3N"], ["MT4N"]], "shield": "vss", "right": True, "above": "held heldb a vref"}]
+# left buses, in order from the edge; y and ns run on the right next to C_SH, held and heldb next to C_H.
 # U1's buses keep d2 away from d4 and both mirror inputs away from u1out.
-LEFT_BUSES = "vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm d4 tail1 d2 d1 vref u1out a iout tail3 sa sb da3 db3 gp3".split()
-PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a".split()
+LEFT_BUSES = ("vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm d4 tail1 d2 d1 vref u1out a iout tail3 sa sb "
+              "da3 db3 gp3 sla slb smb son sb3 st3 spm sop").split()
+PORTS = "vdd vss ib_int ib_gm vref s1 s1b sense iout y pd bgood u1out a held heldb".split()
 
 # GDS layers
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
@@ -137,20 +165,25 @@ def chain(names):
 
 
 def rail(name):
-    return "vss" if DEVICE[name][0] == "n" else "vdd"
+    return DEVICE[name][7]
 
 
 def pieces(names, body):
     """Diffusions of an island: runs of fingers that share their ends, and dummies with every terminal on the rail.
 
-    A dummy joins a neighbouring run that ends on the rail, and otherwise gets a diffusion of its own,
-    because a dummy sharing a signal diffusion would load that net."""
+    A run breaks where the next finger shares no end with it. A dummy joins a neighbouring run that ends
+    on the rail, and otherwise gets a diffusion of its own, because a dummy sharing a signal diffusion
+    would load that net."""
     runs = []
     for name in names:
         if name == "dummy" or not runs or runs[-1] == ["dummy"]:
             runs.append([name])
-        else:
+            continue
+        try:
+            chain(runs[-1] + [name])
             runs[-1].append(name)
+        except ValueError:
+            runs.append([name])
     nets = [[body, body] if run == ["dummy"] else chain(run) for run in runs]
     joined = []
     for k, run in enumerate(runs):
@@ -174,7 +207,7 @@ def span(parts, length):
 # MOS island: fingers in one or more diffusions, gates contacted below them
 def island(x, y, names):
     core = [name for name in names if name != "dummy"]
-    kind, _, _, _, width, length, fingers = DEVICE[core[0]]
+    kind, _, _, _, width, length, fingers, _ = DEVICE[core[0]]
     w = width / fingers
     assert all(abs(DEVICE[name][4] / DEVICE[name][6] - w) < 1e-6 and DEVICE[name][5] == length for name in core)
     parts = pieces(names, rail(core[0]))
@@ -288,7 +321,7 @@ def outline(names):
         left, right, w, length = RESISTORS[names[0]]
         return length + 4.56, w, [left, right], []
     core = [name for name in names if name != "dummy"]
-    _, _, _, _, width, length, fingers = DEVICE[core[0]]
+    _, _, _, _, width, length, fingers, _ = DEVICE[core[0]]
     parts = pieces(names, rail(core[0]))
     nets = [net for _, part in parts for net in part]
     return span(parts, length), width / fingers, list(dict.fromkeys(nets)), [DEVICE[name][2] for name in core]
@@ -365,8 +398,14 @@ def label(layer, net, x, y):
     cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-# groups from the bottom up: NMOS in a substrate ring, PMOS in n-well rings tied to their body
-GROUPS = [("p", "vss", NMOS_ROWS), ("n", "vdd", PMOS_ROWS)]
+# groups from the bottom up, each in its own tap ring: NMOS on the substrate, PMOS in n-wells tied
+# to their body, U3's pair in a well of its own on tail3, then T3 and T4 next to C_H and C_HB
+GROUPS = [("p", "vss", NMOS_ROWS), ("n", "vdd", PMOS_ROWS), ("n", "tail3", PAIR_ROWS),
+          ("n", "vdd", SWITCH_P_ROWS), ("p", "vss", SWITCH_N_ROWS)]
+for _, body, specs in GROUPS:
+    for spec in specs:
+        for names in spec["islands"]:
+            assert all(rail(name) == body for name in names if name in DEVICE), names
 left = 0.6 + BUS * len(LEFT_BUSES) + 1.0
 inner = max(width_of(specs) for _, _, specs in GROUPS)
 rows_x = left + 1.4
@@ -374,8 +413,11 @@ right = rows_x + inner + 1.4
 cap_x = right + 6.0
 bus_x["y"] = cap_x - 2.5
 bus_x["ns"] = cap_x + 2.0
+bus_x["held"] = cap_x - 3.3
+bus_x["heldb"] = cap_x - 4.1
 
 floor = 0
+extents = []
 for kind, body, specs in GROUPS:
     ceiling = rows(specs, rows_x, floor + 1.4, inner, (left, right), kind) + 0.5
     ring(left, floor, right, ceiling, kind)
@@ -385,17 +427,8 @@ for kind, body, specs in GROUPS:
     rect(MET2, bus_x[body] - 0.2, floor + 0.055, left + 0.4, floor + 0.355)
     via23(bus_x[body], floor + 0.205)
     bus_y[body].append(floor + 0.205)
+    extents.append((floor, ceiling))
     floor = ceiling + 2.5
-
-# light shield, met5 on vss over both groups and tied to the vss bus at its foot.
-# The MIM arrays stay open, because met5 over C_SH would put about 0.7 pF from Y to vss.
-foot = (bus_x["vss"], -0.1)
-bus_y["vss"].append(foot[1])
-square(VIA3, *foot, 0.1)
-square(MET4, *foot, 0.7)
-square(VIA4, *foot, 0.4)
-rect(MET5, foot[0] - 0.8, foot[1] - 0.8, left - 0.5, foot[1] + 0.8)
-rect(MET5, left - 0.5, foot[1] - 0.8, right + 0.5, ceiling + 0.5)
 
 # Magic counts met4 over a plate as met4-met3 overlap, so the top plates are joined
 # by narrow met4 straps between their middles, never by met4 over the whole plate.
@@ -403,29 +436,57 @@ upper, lower, side = CAPS["CSH"]
 gap = 2.0
 csh_y = max(bus_y["ns"]) + 3.5
 bus_y["ns"].append(csh_y - 2.5)
-span = 2 * side + gap
-rect(MET3, cap_x - 0.5, csh_y - 0.5, cap_x + span + 0.5, csh_y + span + 0.5)
+extent = 2 * side + gap
+rect(MET3, cap_x - 0.5, csh_y - 0.5, cap_x + extent + 0.5, csh_y + extent + 0.5)
 middles = [mim(cap_x + i * (side + gap), csh_y + j * (side + gap), side) for j in range(2) for i in range(2)]
 for (x0, y0), (x1, y1) in ((middles[0], middles[1]), (middles[2], middles[3]), (middles[0], middles[2])):
     rect(MET4, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-ends = {"y": (bus_x["y"], min(max(bus_y["y"]), csh_y + span - 5)), "ns": (bus_x["ns"], csh_y - 2.5)}
+ends = {"y": (bus_x["y"], min(max(bus_y["y"]), csh_y + extent - 5)), "ns": (bus_x["ns"], csh_y - 2.5)}
 assert min(bus_y["y"]) < ends["y"][1]
 join(upper, MET4, middles[0], ends[upper])
 join(lower, MET3, middles[0], ends[lower])
 
-# C_Y above, its bottom plate on vref by a met2 line over the PMOS ring
-upper, lower, side = CAPS["CY"]
-cy_x, cy_y = middles[0][0] - side / 2, csh_y + span + 0.5 + 2.0 + 0.5
-rect(MET3, cy_x - 2.5, cy_y - 0.5, cy_x + side + 0.5, cy_y + side + 0.5)
-middle = mim(cy_x, cy_y, side)
-bus_y[upper].append(middle[1])
-join(upper, MET4, middle)
-tab = max(ceiling + 1.5, cy_y + 0.5)
-assert tab < cy_y + side
-square(VIA2, cy_x - 1.5, tab, 0.1)
-rect(MET2, bus_x[lower] - 0.2, tab - 0.15, cy_x - 1.2, tab + 0.15)
-via23(bus_x[lower], tab)
-bus_y[lower].append(tab)
+# C_Y, C_H and C_HB in one column above C_SH on one vref bottom plate. C_H and C_HB sit
+# below and above the middle of their nets' tracks, so that both buses are equally long.
+side = CAPS["CY"][2]
+assert CAPS["CH"][2] == CAPS["CHB"][2] == side
+column_x = cap_x + 1.0
+cy_y = csh_y + extent + 3.0
+hold = bus_y["held"] + bus_y["heldb"]
+ch_y = max((min(hold) + max(hold)) / 2 - 1.0 - side, cy_y + side + 2.0)
+plates = {"CY": cy_y, "CH": ch_y, "CHB": ch_y + side + 2.0}
+top = plates["CHB"] + side + 0.5
+rect(MET3, cap_x - 1.9, cy_y - 0.5, column_x + side + 0.5, top)
+for name, y in plates.items():
+    upper, lower, _ = CAPS[name]
+    middle = mim(column_x, y, side)
+    bus_y[upper].append(middle[1])
+    join(upper, MET4, middle, (bus_x[upper], middle[1]))
+assert max(bus_y["y"]) < min(bus_y["held"] + bus_y["heldb"]) - 2
+
+# vref reaches the column by a met2 line in the gap above the PMOS well
+tab = extents[1][1] + 1.25
+assert cy_y < tab < top - 1
+square(VIA2, cap_x - 1.4, tab, 0.1)
+rect(MET2, bus_x["vref"] - 0.2, tab - 0.15, cap_x - 1.1, tab + 0.15)
+via23(bus_x["vref"], tab)
+bus_y["vref"].append(tab)
+
+# light shield over the devices; the MIM plates stay open, because met5 over C_SH would put
+# about 0.7 pF from Y to vss. It is on vss up to the PMOS well and on vref from U3's pair up,
+# so that held and heldb see nothing above them but vref.
+foot = (bus_x["vss"], -0.1)
+bus_y["vss"].append(foot[1])
+square(VIA3, *foot, 0.1)
+square(MET4, *foot, 0.7)
+square(VIA4, *foot, 0.4)
+rect(MET5, foot[0] - 0.8, foot[1] - 0.8, left - 0.5, foot[1] + 0.8)
+rect(MET5, left - 0.5, foot[1] - 0.8, right + 0.5, extents[1][1] + 0.5)
+anchor = (cap_x - 1.2, plates["CHB"] - 1.0)
+square(VIA3, *anchor, 0.1)
+square(MET4, *anchor, 0.7)
+square(VIA4, *anchor, 0.4)
+rect(MET5, left - 0.5, extents[2][0] - 0.4, cap_x - 0.4, max(extents[-1][1] + 0.5, anchor[1] + 0.8))
 
 # buses and port labels
 for net, ys in bus_y.items():
