@@ -99,10 +99,10 @@ PMOS_ROWS = [
     {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
                  ["dummy"] + units("AAAABAAAABBAAAABAAAA", A="MT3", B="MB3") + ["dummy"]]},
 ]
-# U3's pair in its own well on tail3
+# U3's pair in its own well on tail3, at the right end so that its gate tracks to held and heldb are short
 PAIR_ROWS = [
     {"islands": [["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
-                 + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]]},
+                 + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]], "right": True},
 ]
 # T3 and T4 side by side below their hold capacitors; held and heldb leave on the tracks
 # next to the row, s1 and s1b on the far side between vss shields
@@ -411,8 +411,10 @@ inner = max(width_of(specs) for _, _, specs in GROUPS)
 rows_x = left + 1.4
 right = rows_x + inner + 1.4
 cap_x = right + 6.0
+column_x = cap_x + 1.0
+csh_x = column_x + CAPS["CY"][2] + 4.0
 bus_x["y"] = cap_x - 2.5
-bus_x["ns"] = cap_x + 2.0
+bus_x["ns"] = csh_x - 2.5
 bus_x["held"] = cap_x - 3.3
 bus_x["heldb"] = cap_x - 4.1
 
@@ -430,28 +432,27 @@ for kind, body, specs in GROUPS:
     extents.append((floor, ceiling))
     floor = ceiling + 2.5
 
-# Magic counts met4 over a plate as met4-met3 overlap, so the top plates are joined
-# by narrow met4 straps between their middles, never by met4 over the whole plate.
+# C_SH in one column of four plates. Magic counts met4 over a plate as met4-met3 overlap, so the
+# top plates are joined by a narrow met4 strap between their middles, never by met4 over the whole plate.
 upper, lower, side = CAPS["CSH"]
 gap = 2.0
-csh_y = max(bus_y["ns"]) + 3.5
-bus_y["ns"].append(csh_y - 2.5)
-extent = 2 * side + gap
-rect(MET3, cap_x - 0.5, csh_y - 0.5, cap_x + extent + 0.5, csh_y + extent + 0.5)
-middles = [mim(cap_x + i * (side + gap), csh_y + j * (side + gap), side) for j in range(2) for i in range(2)]
-for (x0, y0), (x1, y1) in ((middles[0], middles[1]), (middles[2], middles[3]), (middles[0], middles[2])):
-    rect(MET4, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-ends = {"y": (bus_x["y"], min(max(bus_y["y"]), csh_y + extent - 5)), "ns": (bus_x["ns"], csh_y - 2.5)}
-assert min(bus_y["y"]) < ends["y"][1]
+csh_y = 0.5
+rect(MET3, csh_x - 0.5, csh_y - 0.5, csh_x + side + 0.5, csh_y + 4 * side + 3 * gap + 0.5)
+middles = [mim(csh_x, csh_y + j * (side + gap), side) for j in range(4)]
+rect(MET4, middles[0][0] - 0.5, middles[0][1] - 0.5, middles[-1][0] + 0.5, middles[-1][1] + 0.5)
+ends = {"y": (bus_x["y"], min(bus_y["y"])), "ns": (bus_x["ns"], middles[0][1])}
+assert max(bus_y["ns"]) < middles[0][1]
+bus_y["ns"].append(middles[0][1])
 join(upper, MET4, middles[0], ends[upper])
 join(lower, MET3, middles[0], ends[lower])
 
-# C_Y, C_H and C_HB in one column above C_SH on one vref bottom plate. C_H and C_HB sit
-# below and above the middle of their nets' tracks, so that both buses are equally long.
+# C_Y, C_H and C_HB in one column between the devices and C_SH, on one vref bottom plate.
+# C_Y is centred on y's tracks. C_H and C_HB sit below and above the middle of their nets'
+# tracks, so that both buses are equally long.
 side = CAPS["CY"][2]
 assert CAPS["CH"][2] == CAPS["CHB"][2] == side
-column_x = cap_x + 1.0
-cy_y = csh_y + extent + 3.0
+cy_y = (min(bus_y["y"]) + max(bus_y["y"])) / 2 - side / 2
+assert ends["y"][1] + 1.5 < cy_y
 hold = bus_y["held"] + bus_y["heldb"]
 ch_y = max((min(hold) + max(hold)) / 2 - 1.0 - side, cy_y + side + 2.0)
 plates = {"CY": cy_y, "CH": ch_y, "CHB": ch_y + side + 2.0}
@@ -462,7 +463,7 @@ for name, y in plates.items():
     middle = mim(column_x, y, side)
     bus_y[upper].append(middle[1])
     join(upper, MET4, middle, (bus_x[upper], middle[1]))
-assert max(bus_y["y"]) < min(bus_y["held"] + bus_y["heldb"]) - 2
+assert max(bus_y["y"]) < min(hold) - 2
 
 # vref reaches the column by a met2 line in the gap above the PMOS well
 tab = extents[1][1] + 1.25
