@@ -102,12 +102,12 @@ PMOS_ROWS = [
 # U3's pair in its own well on tail3, at the right end so that its gate tracks to held and heldb are short
 PAIR_ROWS = [
     {"islands": [["dummy", "M3A", "M3A", "dummy"] + ["M3B"] * 4 + ["dummy"] + ["M3A"] * 4 + ["dummy"]
-                 + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]], "right": True},
+                 + ["M3B"] * 4 + ["dummy", "M3A", "M3A", "dummy"]], "right": True, "below": "held vref heldb"},
 ]
 # T3 and T4 side by side below their hold capacitors; held and heldb leave on the tracks
 # next to the row, s1 and s1b on the far side between vss shields
-SWITCH_P_ROWS = [{"islands": [["MT3P"], ["MT4P"]], "shield": "vss", "right": True, "above": "held heldb a vref"}]
-SWITCH_N_ROWS = [{"islands": [["MT3N"], ["MT4N"]], "shield": "vss", "right": True, "above": "held heldb a vref"}]
+SWITCH_P_ROWS = [{"islands": [["MT3P"], ["MT4P"]], "shield": "vss", "right": True, "above": "held vref heldb a"}]
+SWITCH_N_ROWS = [{"islands": [["MT3N"], ["MT4N"]], "shield": "vss", "right": True, "above": "held vref heldb a"}]
 # left buses, in order from the edge; y and ns run on the right next to C_SH, held and heldb next to C_H.
 # U1's buses keep d2 away from d4 and both mirror inputs away from u1out.
 LEFT_BUSES = ("vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm d4 tail1 d2 d1 vref u1out a iout tail3 sa sb "
@@ -347,10 +347,18 @@ def rows(specs, x0, y, width, ring_x, kind):
             assert sorted(spec["above"].split()) == sorted(above)
             above = spec["above"].split()
         below = list(dict.fromkeys(n for s in shapes for n in s[3]))
+        shields = set()
         if "shield" in spec:
-            # T1's gate lines run between two shield tracks, so neither Y's tracks in this row
-            # nor those of the row across the well edge see them
+            # the switches' gate lines run between two shield tracks, so that neither the tracks
+            # of y, a or held in this row nor those of the row across the well edge see them
             below = [spec["shield"]] + below + [spec["shield"]]
+            shields.add(spec["shield"])
+        if "below" in spec:
+            # gate tracks in this order, with a quiet net between them along the whole row
+            order = spec["below"].split()
+            assert set(below) <= set(order)
+            shields |= set(order) - set(below)
+            below = order
         base = y + (1.0 + TRACK * (len(below) - 1) + 0.35 if below else 0.6)
         if number:
             strap(*ring_x, y - 0.45, kind)
@@ -361,7 +369,7 @@ def rows(specs, x0, y, width, ring_x, kind):
             strips += (resistor(x, base, names[0]) if names[0] in RESISTORS else island(x, base, names))[1]
             x += shape[0] + GAP
         for k, net in enumerate(below):
-            track(net, base - 1.0 - TRACK * k, strips, "down", (start, x - GAP) if net == spec.get("shield") else ())
+            track(net, base - 1.0 - TRACK * k, strips, "down", (start, x - GAP) if net in shields else ())
         top = base + max(shape[1] for shape in shapes)
         for k, net in enumerate(above):
             track(net, top + 0.6 + TRACK * k, strips, "up")
@@ -416,7 +424,7 @@ csh_x = column_x + CAPS["CY"][2] + 4.0
 bus_x["y"] = cap_x - 2.5
 bus_x["ns"] = csh_x - 2.5
 bus_x["held"] = cap_x - 3.3
-bus_x["heldb"] = cap_x - 4.1
+bus_x["heldb"] = cap_x - 4.9
 
 floor = 0
 extents = []
@@ -472,6 +480,11 @@ square(VIA2, cap_x - 1.4, tab, 0.1)
 rect(MET2, bus_x["vref"] - 0.2, tab - 0.15, cap_x - 1.1, tab + 0.15)
 via23(bus_x["vref"], tab)
 bus_y["vref"].append(tab)
+
+# a vref line between the held and heldb buses
+shield_x = (bus_x["held"] + bus_x["heldb"]) / 2
+via23(shield_x, tab)
+rect(MET3, shield_x - 0.2, tab - 0.3, shield_x + 0.2, min(max(bus_y["held"]), max(bus_y["heldb"])) + 0.3)
 
 # light shield over the devices; the MIM plates stay open, because met5 over C_SH would put
 # about 0.7 pF from Y to vss. It is on vss up to the PMOS well and on vref from U3's pair up,
