@@ -108,7 +108,7 @@ PAIR_ROWS = [
 # next to the row, s1 and s1b on the far side between vss shields
 SWITCH_P_ROWS = [{"islands": [["MT3P"], ["MT4P"]], "shield": "vss", "right": True, "above": "held vref heldb a"}]
 SWITCH_N_ROWS = [{"islands": [["MT3N"], ["MT4N"]], "shield": "vss", "right": True, "above": "held vref heldb a"}]
-# left buses, in order from the edge; y and ns run on the right next to C_SH, held and heldb next to C_H.
+# left buses, in order from the edge. y, ns, held and heldb run on the right, next to their capacitors.
 # U1's buses keep d2 away from d4 and both mirror inputs away from u1out.
 LEFT_BUSES = ("vss vdd s1 s1b pd bgood pdb clamp sense ib_int ib_gm d4 tail1 d2 d1 vref u1out a iout tail3 sa sb "
               "da3 db3 gp3 sla slb smb son sb3 st3 spm sop").split()
@@ -486,9 +486,9 @@ shield_x = (bus_x["held"] + bus_x["heldb"]) / 2
 via23(shield_x, tab)
 rect(MET3, shield_x - 0.2, tab - 0.3, shield_x + 0.2, min(max(bus_y["held"]), max(bus_y["heldb"])) + 0.3)
 
-# light shield over the devices; the MIM plates stay open, because met5 over C_SH would put
-# about 0.7 pF from Y to vss. It is on vss up to the PMOS well and on vref from U3's pair up,
-# so that held and heldb see nothing above them but vref.
+# met5 light shield over the devices, on vss up to the PMOS well and on vref from U3's pair up,
+# so that held and heldb see only vref above them. The MIM plates stay open, because met5 over
+# C_SH would put about 0.7 pF from Y to vss.
 foot = (bus_x["vss"], -0.1)
 bus_y["vss"].append(foot[1])
 square(VIA3, *foot, 0.1)
