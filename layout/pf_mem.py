@@ -36,8 +36,8 @@ MLA    n     da3    da3    sla    vss    24    8     2
 MLB    n     db3    db3    slb    vss    24    8     2
 MMB    n     gp3    db3    smb    vss    24    8     2
 MON    n     iout   da3    son    vss    48    8     4
-MPM    plvt  gp3    gp3    spm    vdd    16    2     2
-MOP    plvt  iout   gp3    sop    vdd    32    2     4
+MPM    plvt  gp3    gp3    spm    vdd    32    4     4
+MOP    plvt  iout   gp3    sop    vdd    64    4     8
 MCLA   n     a      clamp  vss    vss    1     0.15  1
 MCLP   n     iout   clamp  vss    vss    4     0.15  1
 """
@@ -95,7 +95,7 @@ PMOS_ROWS = [
      "above": "u1out vdd d4 d1 tail1 d2"},
     {"islands": [["MT1P"]], "shield": "vss", "right": True},
     {"islands": [["MPDP", "MCKP"], ["MB1PD", "MB3PD"]]},
-    {"islands": [["dummy"] + units("ABA", A="MOP", B="MPM") + ["dummy"]]},
+    {"islands": [["dummy"] + units("ABAABA", A="MOP", B="MPM") + ["dummy"]]},
     {"islands": [["dummy"] + units("ABA", A="MT1", B="MB1") + ["dummy"],
                  ["dummy"] + units("AAAABAAAABBAAAABAAAA", A="MT3", B="MB3") + ["dummy"]]},
 ]
