@@ -13,7 +13,9 @@ Xiref iref 0 iref_source
 * circuit: the top's blocks with the probe between U3's output and P
 Xfe vdd 0 iref pd sample p iout sum sum out vref y a a frontend_open
 Xprobe iout p tian_probe
-Xpd p 0 photodiode idc=0
+* the larger photodiode runs as .param pd_cap=30p pd_shunt=10meg
+.param pd_cap=20p pd_shunt=100meg
+Xpd p 0 photodiode idc=0 cpd={pd_cap} rsh={pd_shunt}
 Ilight p 0 DC 20u
 Cload out 0 2p
 

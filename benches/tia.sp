@@ -14,7 +14,9 @@ Xiref iref 0 iref_source
 Xfe vdd 0 iref pd sample p iout inn sum out vref y a a frontend_open
 Vis iout p 0
 Vinj inn sum DC 0 AC 0
-Xpd p 0 photodiode idc=0
+* the larger photodiode runs as .param pd_cap=30p pd_shunt=10meg
+.param pd_cap=20p pd_shunt=100meg
+Xpd p 0 photodiode idc=0 cpd={pd_cap} rsh={pd_shunt}
 Ilight p 0 DC 20u AC 0
 Cload out 0 2p
 .param servo_gm=1e-9

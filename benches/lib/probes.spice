@@ -1,10 +1,10 @@
 * bench parts: photodiode model, loop probe, hold servo
 
-* photodiode: current from P to vss, 20 pF junction, 100 MOhm shunt
-.subckt photodiode p vss idc=20u
+* photodiode: current from P to vss, junction capacitance and shunt resistance
+.subckt photodiode p vss idc=20u cpd=20p rsh=100meg
 Iph p vss DC {idc} AC 0
-Cj p vss 20p
-Rsh p vss 100meg
+Cj p vss {cpd}
+Rsh p vss {rsh}
 .ends photodiode
 
 * Tian probe: series 0 V source from l to r and a 0 A source into r
