@@ -6,8 +6,9 @@ Xtop vdd 0 iref pd sample p out vref y bgood photofront
 Cload out 0 2p
 
 * photodiode with 20 uA of ambient light and the 0.2 uA zero-mean tone gated by EMIT
+.param tone_amp=0.2u
 Xpd p 0 photodiode idc=20u
-Btone p 0 I = 0.2u*sin(2*pi*4k*time)*min(max(v(emit)/{vdd}, 0), 1)
+Btone p 0 I = {tone_amp}*sin(2*pi*4k*time)*min(max(v(emit)/{vdd}, 0), 1)
 
 * lone copies of the R_f segments, for the tempco that ngspice drops
 Vrx rx 0 10m

@@ -244,11 +244,9 @@ def bias_figures(record, level, release, wake, clock_hz, worst_phase):
     return figures
 
 
-def measure(record, vdd, tone_hz, rf_true, rf_simulated, clock_hz=256e3, worst_phase=False):
+def first_hold(record, level):
+    """PD's release, READY's first rise after it and the next fall of EMIT, in s."""
     time = record["time"]
-    level = vdd / 2
-    ratio = rf_true / rf_simulated
-
     releases = crossings(time, record["v(pd)"], level, rising=False)
     if not releases.size:
         raise MeasureError(f"PD never falls through {level:g} V")
@@ -268,7 +266,14 @@ def measure(record, vdd, tone_hz, rf_true, rf_simulated, clock_hz=256e3, worst_p
     falls = falls[falls > wake]
     if not falls.size:
         raise MeasureError(f"EMIT never falls after READY rises at {wake * 1e6:.6g} us")
-    end = falls[0]
+    return release, wake, falls[0]
+
+
+def measure(record, vdd, tone_hz, rf_true, rf_simulated, clock_hz=256e3, worst_phase=False):
+    time = record["time"]
+    level = vdd / 2
+    ratio = rf_true / rf_simulated
+    release, wake, end = first_hold(record, level)
 
     hold = hold_figures(record, wake, end, tone_hz, ratio)
     first, last = hold["forward"][0][0], hold["forward"][-1][1]

@@ -7,12 +7,13 @@ These scripts run as the `post` step of a bench. Each reads what its deck wrote 
 | `tia.py` | tia | `run.log` | `zt_kohm`, `rf_true_kohm`, `rf_sim_kohm` |
 | `frontend.py` | frontend | `frontend.dat`, `run.log` | wake, residual, droop, tone, supply, P range, R_f |
 | `pattern.py` | pattern | `pattern.dat`, `run.log` | residual of each hold after a light step |
+| `supply.py` | supply | `supply.dat`, `run.log` | 4 kHz input current for 10 mV on vdd |
 | `noise.py` | noise | `run.log`, `noise_totals.txt` | input noise and each block's share |
 | `feedback.py` | (module) | `cells/pf_tia.spice`, the PDK's resistor models | true R_f of a run |
 
 ## True R_f
 
-ngspice makes the body of `res_xhigh_po` a behavioural resistor and keeps no tc1 or tc2 for it, so the simulated R_f is 116.7 kOhm at ss and 91.0 kOhm at ff where the kit's equations give 127.6 and 85.2 kOhm. The tia, frontend and pattern decks hold a lone copy of each R_f segment (XRF1 and XRF2 of pf_tia, same geometry) at the run's temperature and print their values as `rf_xhigh_sim_ohm` and `rf_high_sim_ohm`.
+ngspice makes the body of `res_xhigh_po` a behavioural resistor and keeps no tc1 or tc2 for it, so the simulated R_f is 116.7 kOhm at ss and 91.0 kOhm at ff where the kit's equations give 127.6 and 85.2 kOhm. The tia, frontend, pattern and supply decks hold a lone copy of each R_f segment (XRF1 and XRF2 of pf_tia, same geometry) at the run's temperature and print their values as `rf_xhigh_sim_ohm` and `rf_high_sim_ohm`.
 
 `feedback.py` reads the geometry of XRF1 and XRF2 from `cells/pf_tia.spice` and evaluates the kit's subcircuits and model cards (`models_resistors.spice` with the `parameters_res_*` and `parameters_fet_*` files of `$PDK_ROOT`) twice: as the kit means them, and as ngspice simulates them, with no tempco on a resistor whose value reads a node voltage. Each lone copy must agree with the second within 0.5%, or the script fails, because the deck's copies then differ from the netlist or ngspice has started to keep the tempco. The true R_f is each lone copy scaled by the kit's true over simulated value for that segment.
 
@@ -75,6 +76,31 @@ A hold is an interval of EMIT high that ends inside the record. There must be ex
 
 Hold 1 follows wake and is judged by the frontend bench, so it is printed but left out of the worst.
 
+## supply.py
+
+```
+python3 benches/measure/supply.py supply.dat --log run.log --vdd 1.8
+```
+
+The deck runs the whole circuit as the frontend deck does, with 20 uA DC and no tone, and with the macro's vdd pin behind 1 Ohm from {vdd} plus 10 mV peak at 4 kHz. The sequencer's bridges stay on the clean {vdd}. A calibration current of 0.2 uA at 8 kHz runs into P for the whole record. The hold is found as in `frontend.py`, and the fit covers the N whole 4 kHz periods from wake, which hold exactly 2N periods of 8 kHz.
+
+Each phasor is the tone component of `frontend.py` with a straight drift taken off. A whole period's mean holds no sine, so the means of the first and last period give the drift's slope, and the slope times the phasor of a unit ramp is subtracted. Without it, a droop of 5 mV over the hold would read as 0.4 mV of 4 kHz, about 4 nA.
+
+OUT is split at the summing node as for the frontend figures, and R_f's share is scaled to the true R_f. The true transimpedance is the calibration current's phasor in OUT - VREF over its 0.2 uA. It sits 5% under R_f, because of the loop gain, and dividing by R_f would read the ripple that much low. The ripple is referred to the input both as OUT - VREF and as OUT against vss, and the larger counts.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `ripple_na` | nA | larger of `ripple_vref_na` and `ripple_vss_na` |
+| `ripple_vref_na`, `ripple_vss_na` | nA | 4 kHz amplitude of OUT - VREF and of OUT, over the true transimpedance |
+| `ripple_sim_na` | nA | `ripple_na` with the simulated R_f |
+| `zt_kohm`, `zt_sim_kohm` | kOhm | transimpedance at 8 kHz, true and simulated |
+| `vdd_ripple_mv`, `vref_ripple_mv` | mV | 4 kHz amplitude on the vdd pin and on VREF |
+| `ripple_periods` | | N |
+| `ready_us` | us | wake |
+| `rf_true_kohm`, `rf_sim_kohm` | kOhm | as in `frontend.py` |
+
+The script fails as `frontend.py` does on a bad record, and also when vdd carries less than half of the applied ripple or the calibration gives a transimpedance off R_f by more than a factor of 2. The supply_ac deck gives the same path as an `.ac` in hold from 100 Hz to 100 kHz (input current per volt of vdd, against the `.ac` transimpedance) and writes `supply_rejection.dat`, which `doc/plots/supply_rejection.py` draws.
+
 ## tia.py
 
 ```
@@ -108,7 +134,7 @@ Besides a missing or wrong corner variable, a lone copy off the kit and a missin
 
 ## Tests
 
-`tests/test_frontend_measure.py` and `tests/test_pattern_measure.py` build synthetic records with known figures on uneven grids with duplicated breakpoints, including records in which only the first or the last period of a hold is off and unequal values in both orders. The frontend test also runs ngspice on `tests/cases/frontend/wrdata_record.cir`, a deck of ideal sources whose figures are known, to check the parser against the real header. `tests/test_tia_measure.py` checks the scaling at ss and ff, and `tests/test_feedback_resistor.py` checks R_f over the corners and the kit reader.
+`tests/test_supply_measure.py` checks the supply figures on synthetic records with a drift, VREF ripple of either sign and each corner's R_f. `tests/test_frontend_measure.py` and `tests/test_pattern_measure.py` build synthetic records with known figures on uneven grids with duplicated breakpoints, including records in which only the first or the last period of a hold is off and unequal values in both orders. The frontend test also runs ngspice on `tests/cases/frontend/wrdata_record.cir`, a deck of ideal sources whose figures are known, to check the parser against the real header. `tests/test_tia_measure.py` checks the scaling at ss and ff, and `tests/test_feedback_resistor.py` checks R_f over the corners and the kit reader.
 
 ```
 python3 -m pytest tests/test_frontend_measure.py tests/test_pattern_measure.py tests/test_tia_measure.py
