@@ -3,7 +3,8 @@ memhold: U1 hold loop margin with T1 open, broken at A by Tian's method
 .include benches/lib/frontend_open.spice
 
 * supplies and controls: hold, T1 open, T2 closed
-Vvdd vdd 0 {vdd}
+* vdd rises over 1 ms for the ramped start, and op and ac take its DC value
+Vvdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 Vsample samplesrc 0 0
@@ -19,14 +20,32 @@ Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u
 Cload out 0 2p
 
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5
+
+* ramped start: the hold point has a twin with U2's input above its range and A
+* at the rail, which a plain op finds at ff, 1.98 V, -40 C. A transient that
+* powers up from 0 V settles into the true point, and its last values seed
+* these nodesets for the op.
+.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0
+.nodeset v(a)={seed1} v(u1out)={seed2} v(y)={seed3} v(p)={seed4} v(iout)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17}
 
 .control
 set num_threads=1
 set pm_worst = 360
 set fails = 0
+set seed_nets = ( a u1out y p iout sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_gm xfe.bgood xfe.s1 xfe.s1b xfe.s2 xfe.s2b )
 
 foreach light 0 20e-6
+  alter ilight dc = $light
+  tran 10u 100m 0 100u
+  let last = length(time) - 1
+  let k = 0
+  foreach net $seed_nets
+    let k = k + 1
+    let seed = v($net)[last]
+    alterparam seed$&k = $&seed
+  end
+  reset
   alter ilight dc = $light
   op
   let vout_err_mv = 1000*(v(out) - v(vref))
