@@ -3,7 +3,8 @@ supply_ac: input-referred current per volt of vdd from 100 Hz to 100 kHz in hold
 .include benches/lib/frontend_open.spice
 
 * supplies and controls
-Vvdd vdd 0 DC {vdd} AC 0
+* vdd rises over 1 ms for the ramped start, and op and ac take its DC value
+Vvdd vdd 0 DC {vdd} AC 0 PWL(0 0 1m {vdd})
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 Vsample samplesrc 0 0
@@ -19,10 +20,27 @@ Cload out 0 2p
 Xservo y out vref hold_servo
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5 v(out)=0.5 v(sum)=0.5 v(p)=0.5 v(y)=0.5 v(a)=0.45
+.nodeset v(xfe.xtia.rfm)=0.5
+
+* ramped start: the hold point has a twin with U2's input above its range and A
+* at the rail, which a plain op finds at ff, 1.98 V, -40 C. A transient that
+* powers up from 0 V settles into the true point, and its last values seed
+* these nodesets for the op.
+.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0
+.nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(sum)={seed5} v(out)={seed6} v(vref)={seed7} v(iref)={seed8} v(xfe.ib_tia)={seed9} v(xfe.ib_int)={seed10} v(xfe.ib_gm)={seed11} v(xfe.bgood)={seed12} v(xfe.s1)={seed13} v(xfe.s1b)={seed14} v(xfe.s2)={seed15} v(xfe.s2b)={seed16}
 
 .control
 set num_threads=1
+set seed_nets = ( a y p iout sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_gm xfe.bgood xfe.s1 xfe.s1b xfe.s2 xfe.s2b )
+tran 10u 100m 0 100u
+let last = length(time) - 1
+let k = 0
+foreach net $seed_nets
+  let k = k + 1
+  let seed = v($net)[last]
+  alterparam seed$&k = $&seed
+end
+reset
 op
 let vout_err_mv = 1000*(v(out) - v(vref))
 let is_err_ua = 1e6*(i(vis) - 20e-6)
