@@ -294,3 +294,91 @@ model's bgood never rose, and its READY never did either. The bench now takes
 a rise after the ramp's end as a trip at the full 10 uA with the rest as
 bgood's delay (``bias_delay_s``), and the model bench meets both of its rows
 there (0.0009% and 83.2 kOhm).
+
+Hold operating point at ff, 1.98 V, -40 C
+-----------------------------------------
+
+With the hold servo on Y, the hold benches have two DC solutions. In the
+false one, P and the summing node sit near 1.8 V, out of the range of U2's
+input pair, OUT reads 0.63 V above VREF, and the servo then pulls Y down to
+-0.29 V, which holds A at the rail and U3 at 30 uA. At ff, 1.98 V, -40 C the
+direct Newton iteration of tia, memhold, noise and the model's hold_ac fails,
+and gmin stepping, spice3 gmin stepping and source stepping all end in the
+false solution. The bench checks caught it (OUT 632 mV off VREF, held current
+29.8 uA off). Nodesets on the six nets of the old line did not help, and a
+nodeset that converged needed the exact values of 17 nets at that corner.
+Transient operating points (``optran``) left capacitor currents in the
+branch currents, so the held-current check read 2.5 uA.
+
+A transient with vdd rising from 0 V over 1 ms settles into the true point
+within 50 ms at that corner. Each of these benches, memloop and supply_ac now
+runs 100 ms of it before every op, writes the last value of each net of the
+bench's own assembly into a ``.param`` with ``alterparam``, and resets, so the
+op starts from nodesets at the settled values. The rows at tt, ss and ff are
+unchanged (pm_memory moved by at most 0.06 deg), and at the crossing we get
+90.0 kOhm, 82.1 deg of pm_tia, 333 mV of headroom, 77.6 deg of pm_hold, 66.5
+deg of pm_memory and 0.007% of model agreement on the schematic. A ramp cut
+to 1.2 ms leaves the seeds unsettled, and the tia bench then reports its
+operating point as wrong and prints no figures. A plain transient from all
+nodes at 0 V without the ramp (``uic``) lands res_xhigh_po's middle node at
+-235 V, so the ramp is needed.
+
+Supply ripple referred through R_f
+----------------------------------
+
+The first supply measurement divided OUT's 4 kHz amplitude by the true R_f.
+The supply_ac curve divides by the ``.ac`` transimpedance instead and read
+5% higher (46.4 against 44.0 nA at tt), because the transimpedance in hold is
+5% under R_f (98.8 against 104.3 kOhm at tt). The supply bench now drives a
+0.2 uA calibration current at 8 kHz into P for the whole run and refers the
+ripple through its transimpedance, which fits the same whole periods as
+4 kHz. The two benches then agree within 0.7% at every corner (46.5 and 46.4
+nA at tt, 73.1 and 72.8 at ss, 41.4 and 41.5 at ff).
+
+Bias-good trip over the resistor corners
+----------------------------------------
+
+The ``bias_good_trip`` row allows 70 to 95% of IREF, a ratio of 1.357 from
+the lowest to the highest trip over every corner and crossing. The detector
+compares I R_G with a gate voltage, so its trip is a voltage over a
+resistance. The sheet resistance of res_high_po alone spans 277 to 370 Ohm
+over its corners, a ratio of 1.336, and tt with res low and tt with res high
+are both crossings. Only 1.6% is then left for temperature, supply and
+transistor corners together. We made three attempts, each run over tt, ss,
+ff and the crossings at -40, 27 and 85 C with the bias bench. The table gives
+the trip in % of IREF.
+
+========================================== ======= ========= ========== ===========
+Detector                                   tt 27 C tt res low tt res high Range
+                                                   -40 C      85 C
+========================================== ======= ========= ========== ===========
+0.42/2.5 NMOS on R_G (present)             76.2    98.7      61.2       61.2 to 98.7
+1. 0.42/4 NMOS on R_G                      87.2    111.8     70.7       70.7 to 111.8
+2. 0.84/8 NMOS on R_G                      86.7    109.8     70.7       70.7 to 109.8
+3. 1.68/2.5 NMOS on the IREF diode's gate  25.5    31.4      23.0       20.7 to 45.7
+========================================== ======= ========= ========== ===========
+
+The first attempt aims at the tempco. A longer detector runs at a higher
+current density, where its gate voltage rises with temperature as
+res_high_po does. At tt the spread over -40 to 85 C falls from 1.154 with
+0.42/2.5 to 1.12, 1.06 and 1.013 with 0.42/4, 0.42/6 and 0.42/8. The spread
+from res low to res high at 27 C stays at 1.40 to 1.42, however. Centring the
+0.42/8 detector would also need 1.6 V on R_G's top at full IREF, more than
+XMVO can give at 1.62 V.
+
+The second attempt keeps the ratio W/L of 0.42/4 with a longer device. It
+trips like 0.42/4, so the tempco follows the current density, and the
+resistor corner stays.
+
+The third attempt takes the resistor out. The detector's gate sits on the
+IREF diode, so it carries a fixed share of IREF against the PMOS mirror, and
+the weak 0.42/15 pull-up sets the threshold. The trip no longer moves with
+the resistor corner (tt with res high reads as tt), but the pull-up's current
+follows temperature, supply and the PMOS corner. The trip spans 20.7 to 45.7%,
+and at 1.62 V and 85 C (ss and ff) bgood never rises below 120% of IREF. A
+0.84/2.5 detector on the same gate does not trip at all at -40 C.
+
+Every absolute quantity inside the macro spreads more than the row allows,
+so the trip cannot meet both rows at every crossing without a reference of
+its own, such as a bandgap-referenced current. The detector is left as it
+was, and the wake and power-down rows are unchanged.
