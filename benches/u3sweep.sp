@@ -19,11 +19,11 @@ Vp pnode 0 DC 0.5
 Etail_g tail_g 0 ib_gm 0 1
 Etail_d tail_d 0 xmem.tail3 0 1
 Etail_s tail_s 0 xmem.st3 0 1
-Xtail tail_d tail_g tail_s vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=165 ps=185
+Xtail tail_d tail_g tail_s vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=330 ps=350
 Esource_g source_g 0 xmem.gp3 0 1
 Esource_d source_d 0 iout 0 1
 Esource_s source_s 0 xmem.sop 0 1
-Xsource source_d source_g source_s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7
+Xsource source_d source_g source_s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
 Esink_g sink_g 0 xmem.da3 0 1
 Esink_d sink_d 0 iout 0 1
 Esink_s sink_s 0 xmem.son 0 1
