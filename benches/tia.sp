@@ -18,7 +18,10 @@ Vinj inn sum DC 0 AC 0
 * the larger photodiode runs as .param pd_cap=30p pd_shunt=10meg
 .param pd_cap=20p pd_shunt=100meg
 Xpd p 0 photodiode idc=0 cpd={pd_cap} rsh={pd_shunt}
-Ilight p 0 DC 20u AC 0
+* the light ramps in after vdd, because 20 uA into P at 0 V of supply already
+* has the false point; op and ac take the DC value
+.param light_ramp=20u
+Ilight p 0 DC 20u AC 0 PWL(0 0 2m 0 20m {light_ramp})
 Cload out 0 2p
 .param servo_gm=5e-10
 Xservo held out vref hold_servo gservo={servo_gm}
@@ -48,25 +51,44 @@ Ermp4g rmp4g 0 xfe.xmem.d4 0 1
 XRMP4 rmp4d rmp4g vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
 * start near the intended point: res_xhigh_po has a false solution far above the rails
-.nodeset v(xfe.xtia.rfm)=0.5
 
 * ramped start: the hold point has a twin with U2's input above its range and A
 * at the rail, which a plain op finds at ff, 1.98 V, -40 C. A transient that
 * powers up from 0 V settles into the true point, and its last values seed
 * these nodesets for the op.
-.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0
-.nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(inn)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19}
+.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0 seed21=0 seed22=0 seed23=0 seed24=0 seed25=0 seed26=0 seed27=0 seed28=0 seed29=0 seed30=0
+.nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(inn)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19} v(xfe.xmem.tail3)={seed20} v(xfe.xmem.sa)={seed21} v(xfe.xmem.sb)={seed22} v(xfe.xmem.da3)={seed23} v(xfe.xmem.db3)={seed24} v(xfe.xmem.gp3)={seed25} v(xfe.xmem.st3)={seed26} v(xfe.xmem.tail1)={seed27} v(xfe.xmem.d4)={seed28} v(xfe.xtia.rfm)={seed29} v(xfe.xtia.d4)={seed30}
+
+* pins for the op only: the floating nodes are drawn to the values that the
+* ramped transient found, held against VREF as C_H holds it. Their 1 uS is needed because the servos make DC loops of
+* very high gain through held and Y, and Newton's method then leaves
+* the seeded point for the false one; at 4 kHz it is nothing against C_SH
+* guard on R_f's middle node: the false point of res_xhigh_po's body lies hundreds
+* of volts out, and the ramped transient could run into it. The guard conducts
+* only outside -0.4 to 2.2 V, so it leaves the true point and the ac alone
+Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
+.param pin_gm=0
+Bpinheld 0 held I = 1000*pin_gm*(seed18 - seed8 - v(held) + v(vref))
+Bpiny 0 y I = 1000*pin_gm*(seed2 - v(y))
 
 .control
 set num_threads=1
 set fails = 0
 set pm_worst = 360
-set seed_nets = ( a y p iout inn sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_gm xfe.bgood xfe.s1 xfe.s1b xfe.s2 xfe.s2b held heldb )
+set seed_nets = ( a y p iout inn sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_gm xfe.bgood xfe.s1 xfe.s1b xfe.s2 xfe.s2b held heldb xfe.xmem.tail3 xfe.xmem.sa xfe.xmem.sb xfe.xmem.da3 xfe.xmem.db3 xfe.xmem.gp3 xfe.xmem.st3 xfe.xmem.tail1 xfe.xmem.d4 xfe.xtia.rfm xfe.xtia.d4 )
 
 * hold, 0 uA then 20 uA
 foreach light 0 20e-6
+  alterparam pin_gm = 0
+  alterparam light_ramp = $light
+  let k = 0
+  foreach net $seed_nets
+    let k = k + 1
+    alterparam seed$&k = 0
+  end
+  reset
   alter ilight dc = $light
-  tran 10u 100m 0 100u
+  tran 10u 100m 0 20u
   let last = length(time) - 1
   let k = 0
   foreach net $seed_nets
@@ -74,6 +96,7 @@ foreach light 0 20e-6
     let seed = v($net)[last]
     alterparam seed$&k = $&seed
   end
+  alterparam pin_gm = 1e-9
   reset
   alter ilight dc = $light
   op
@@ -203,9 +226,17 @@ foreach light 0 20e-6
 end
 
 * sampling: T2 open, the memory loop sets P and Y
+alterparam pin_gm = 0
+alterparam light_ramp = 20u
+let k = 0
+foreach net $seed_nets
+  let k = k + 1
+  alterparam seed$&k = 0
+end
+reset
 alter ilight dc = 20u
 alter vsample dc = $vdd_dc
-tran 10u 100m 0 100u
+tran 10u 100m 0 20u
 let last = length(time) - 1
 let k = 0
 foreach net $seed_nets

@@ -17,9 +17,9 @@ XCSH1 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH2 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH3 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCSH4 y ns sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* R_S 7.1 kOhm: zero near the 0.8 MHz crossover at ff, 60 deg there. 10 kOhm left a
-* slow closed-loop pole under the zero and 2.9 us of settling at ss
-XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=14
+* R_S 12 kOhm: with C_H on A and a 30 pF photodiode, 7.1 kOhm left the memory
+* loop 46 deg; 12 kOhm keeps 67 deg there and settles in 2.4 us at ss
+XRS ns a vss sky130_fd_pr__res_high_po w=0.69 l=24
 * C_Y 1 pF slows U1's hold loop under its mirror poles. Its bottom plate is on VREF,
 * because to vss it put C_Y/C_SH of VREF's ripple onto A
 XCY y vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -43,7 +43,7 @@ MCLP   n     iout   clamp  vss    vss    4     0.15  1
 """
 # res_high_po bars on the substrate: ends, W, L
 RESISTORS = {
-    "RS": ("ns", "a", 0.69, 14),
+    "RS": ("ns", "a", 0.69, 24),
     "R3A": ("tail3", "sa", 0.69, 12),
     "R3B": ("tail3", "sb", 0.69, 12),
     "RB3": ("vdd", "sb3", 0.69, 20),
