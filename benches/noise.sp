@@ -37,8 +37,8 @@ Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 * at the rail, which a plain op finds at ff, 1.98 V, -40 C. A transient that
 * powers up from 0 V settles into the true point, and its last values seed
 * these nodesets for the op.
-.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0 seed21=0 seed22=0 seed23=0 seed24=0 seed25=0 seed26=0 seed27=0 seed28=0 seed29=0 seed30=0
-.nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(inn)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19} v(xfe.xmem.tail3)={seed20} v(xfe.xmem.sa)={seed21} v(xfe.xmem.sb)={seed22} v(xfe.xmem.da3)={seed23} v(xfe.xmem.db3)={seed24} v(xfe.xmem.gp3)={seed25} v(xfe.xmem.st3)={seed26} v(xfe.xmem.tail1)={seed27} v(xfe.xmem.d4)={seed28} v(xfe.xtia.rfm)={seed29} v(xfe.xtia.d4)={seed30}
+.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0 seed21=0
+.nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(inn)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19} v(xfe.xtia.rfm)={seed20} v(xfe.xtia.d4)={seed21}
 
 * pins for the op only: the floating nodes are drawn to the values that the
 * ramped transient found, held against VREF as C_H holds it. Their 1 uS is needed because the servos make DC loops of
@@ -54,7 +54,7 @@ Bpiny 0 y I = 1000*pin_gm*(seed2 - v(y))
 
 .control
 set num_threads=1
-set seed_nets = ( a y p iout inn sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_gm xfe.bgood xfe.s1 xfe.s1b xfe.s2 xfe.s2b held heldb xfe.xmem.tail3 xfe.xmem.sa xfe.xmem.sb xfe.xmem.da3 xfe.xmem.db3 xfe.xmem.gp3 xfe.xmem.st3 xfe.xmem.tail1 xfe.xmem.d4 xfe.xtia.rfm xfe.xtia.d4 )
+set seed_nets = ( a y p iout inn sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_gm xfe.bgood xfe.s1 xfe.s1b xfe.s2 xfe.s2b held heldb xfe.xtia.rfm xfe.xtia.d4 )
 tran 10u 100m 0 20u
 let last = length(time) - 1
 let k = 0
@@ -89,5 +89,14 @@ print frequency[1] in_spot_pa
 setplot noise2
 set width = 400
 print all > noise_totals.txt
+
+* density from 100 Hz to 100 kHz for the datasheet, and the noise in 10 Hz at 4 kHz
+noise v(out) ilight dec 10 100 100k 1
+setplot noise3
+wrdata noise_density.dat inoise_spectrum
+noise v(out) ilight lin 11 3995 4005 1
+setplot noise6
+let in_band10_pa = 1e12*inoise_total
+print in_band10_pa
 .endc
 .end

@@ -479,3 +479,107 @@ Every absolute quantity inside the macro spreads more than the row allows,
 so the trip cannot meet both rows at every crossing without a reference of
 its own, such as a bandgap-referenced current. The detector is left as it
 was, and the wake and power-down rows are unchanged.
+
+Supply ripple of the held current
+---------------------------------
+
+With T3, T4 and the degenerated U3 of the held-current work, the pair's well
+was still on vdd. Its gate-to-well capacitance (about 0.14 pF for the 100/1
+lvt device) against the 1 pF hold capacitors put vdd's ripple on ``held`` and
+``heldb`` alike, but the two sides carry unequal currents at 20 uA, so their
+capacitances differ and about 100 nA reached the input at ff. The figures
+below are the input-referred ripple for 10 mV of 4 kHz on vdd, from the noise
+bench with an AC source on vdd (OUT's ripple over the simulated
+transimpedance), schematic, except the first and last rows, which come from
+the ``supply`` bench.
+
+==  ===========================================================  =====  =====  =====
+#   Change                                                       tt     ss     ff
+==  ===========================================================  =====  =====  =====
+0   design before this work (``supply`` bench)                   46.5   73.1   41.4
+1   T3, T4, C_H, C_HB, degenerated U3, long VREF source          30     36     104
+2   the pair's well on its tail, 6 kOhm degeneration, tail       12     15     11
+    320/1 (Gm at 20 uA at ff fell to 69 uS with 10 kOhm)
+3   U3's PMOS mirror and source at L 4 (``supply`` bench)        11.6   15.7   12.6
+==  ===========================================================  =====  =====  =====
+
+Figures are in nA, against the row's 10 nA. None meets the row at every
+corner. Splitting the held current's ripple by the currents in U3's resistors
+at tt after the third attempt, the tail's output conductance carries 8 nA of
+tail ripple, which the pair splits about 3:1 at 20 uA, so 8 nA of it reaches
+iout. VREF itself moves about 0.2 mV, which OUT follows one to one (2 nA).
+Three more trials were dropped: an lvt tail (its output conductance is
+higher, 16 nA at tt), a tail of 640/2 (the tail's part fell to 6 nA, but the
+held current's ripple only to 14 nA), and more degeneration or a larger tail
+current, which put the tail or the NMOS mirror in triode at ss. What is left
+needs a tail whose current does not follow vdd, a cascode that the headroom at
+1.62 V and -40 C does not allow with the present pair, or a tail referenced to
+a quiet node of its own.
+
+The same imbalance makes U3's tail carry its reference's noise into the held
+current. With the well on the tail the noise at ff rose from 10.0 to 16.3
+pA/rtHz (bias share 79%, mostly XMGM and XMREF in pf_bias). A sink for XMGM
+of sixteen 4/8 units in series and parallel was tried: the stacked units
+carry less current than one unit at the same gate voltage, so U3's tail fell
+and Gm at 20 uA at ff reached only 72 uS. It was taken back.
+
+Noise of U2
+-----------
+
+U2's 4/1 NMOS mirrors gave 3.8 pA/rtHz of the input noise at tt, almost all
+flicker noise. Degenerating them by 0.1 V cost the pair its saturation at ff,
+because at ff the lvt pair's gate-source voltage falls to about 0.2 V, which
+leaves only 100 mV between the pair's drain and its source (the headroom row
+now also checks U2's pair). Mirrors of 8/2 and 24/2, four times the area at the
+same W/L, bring U2's share to 2.0 pA/rtHz at tt. pm_tia falls from 83.8 to 68.3
+deg, because their poles sit closer to the 16 MHz crossover while sampling.
+
+Memory loop with the 30 pF photodiode
+-------------------------------------
+
+With C_H on A and U3's PMOS mirror at L 4, the memory loop kept 56.5 deg at
+tt with 20 pF but only 46.4 deg with 30 pF and 10 MOhm. R_S sets the zero
+that lifts the phase at crossover, and 12 kOhm (R_S of 14 um was 7.1 kOhm)
+gives 69.0 to 75.3 deg with 20 pF and 63.7 to 65.7 deg with 30 pF over the
+corners, with settling at ss of 2.3 us on the schematic.
+
+Operating points of the hold benches
+------------------------------------
+
+The ramped start (a transient that powers up over 1 ms and seeds the
+nodesets) met new failures with the hold node ``held``. Each was a false point
+with R_f's middle node some 240 V out, OUT above the supply and ``held`` at
+vdd. Four causes were found and mended in turn.
+
+1. With 20 uA into P from the start, even the transient's first point at
+   0 V of supply has the false solution. The light now ramps in from 2 to
+   20 ms.
+2. The second ramp of a bench that runs two light levels started from the
+   first run's nodesets, which do not fit 0 V of supply. The seeds are now
+   cleared before every ramp.
+3. From exact seeds Newton's method still left for the false point, because
+   the servos make DC loops of very high gain through the floating nodes
+   ``held`` and Y. For the op only, both are now drawn to their transient
+   values by 1 uS (``held`` against VREF, as C_H holds it; a pin to ground
+   let VREF's noise reach U3 and gave 36 pA/rtHz at ss).
+4. The transient itself could run into the false point of res_xhigh_po's
+   body. A guard on R_f's middle node conducts only outside -0.4 to 2.2 V, so
+   it leaves the true point and the ac alone.
+
+A ramped start that sampled for 50 ms before the hold was tried and dropped:
+with T2 open R_f's node ran away during the ramp. memloop ramps for 5 ms
+only, because under the planted R_S fault its loop oscillates and a 100 ms
+transient did not end.
+
+Layout of the new core
+----------------------
+
+The first drawing of the new pf_mem took 46,211 um2, with C_SH as a 2 x 2
+array and C_Y, C_H and C_HB above it. C_SH as one column of four plates beside
+the device stack saves about 5,200 um2, and the core is now 41,101 um2, 3%
+over its 0.04 mm2 budget. ``held`` and ``heldb`` first coupled 8.2 fF to each
+other through adjacent gate tracks and buses; a VREF track and line between
+them bring it to 1.6 fF. U1's NMOS mirrors drawn with 1 um fingers sent
+memhold and memloop to a false operating point at ss under signoff's
+simulator settings, and 2 um fingers with the diode in the middle converge at
+every corner.
