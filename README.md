@@ -18,7 +18,7 @@ autozero technique", sections 2 and 3), redone for 1.8 V SKY130.
                  +------------------- pf_mem ----------------------+
  photodiode P    |  sense --T1-- Y --+--[U1, ref VREF]---+-- A      |
  (20 pF) --------+            (C_Y)  +---R_S---C_SH------+          |
-   |             |  iout <-------------[U3 Gm, ref VREF]<-- A      |
+   |             |  iout <--[U3 Gm]<-- held --T3-- A  (C_H, C_HB)  |
    |             +----------------------------------- y (bench) ---+
    +--T2 (pf_tg)-- sum --+--R_f (xhigh_po + high_po)--+-- OUT
                          +--C_f-----------------------+
@@ -30,7 +30,11 @@ autozero technique", sections 2 and 3), redone for 1.8 V SKY130.
 
 The held current rises with A, because U1 is an inverting integrator at Y.
 U3 is a symmetric-OTA linear transconductor referenced to VREF, balanced
-near A = VREF, with Is = 2 (I_VREF - I_A) and a Gm near 100 uS. The design
+near A = VREF, with Is = 2 (I_VREF - I_A) and a Gm of 79 to 106 uS. While
+sampling, T3 passes A to U3's input `held` and T4 passes VREF to its other
+input `heldb`. Both open with T1 at the end of the window, so in hold U3's
+inputs stay on the 1 pF capacitors C_H and C_HB, whose bottom plates are on
+VREF, and neither U1's noise nor its supply ripple reaches the held current. The design
 notes in `doc/design_notes.rst` explain this and the other choices that
 differ from a first reading of the plan, and `doc/design_review.rst` keeps
 the review findings with the run that covers each.
@@ -41,7 +45,7 @@ the review findings with the run that covers each.
 |---|---|---|
 | pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 76 to 82% of IREF, power-down switches |
 | pf_tia | `cells/pf_tia.spice` | U2 symmetric OTA (lvt pair, B = 3), R_f 104 kOhm (half res_xhigh_po, half res_high_po), C_f 2 pF, overload clamps across R_f, OUT clamp |
-| pf_mem | `cells/pf_mem.spice`, drawn by `layout/pf_mem.py` | U1 integrator OTA, T1, C_SH 20 pF with R_S 7.1 kOhm, C_Y 3 pF, U3 symmetric OTA (lvt pair with res_high_po degeneration, B = 2), clamps of A and P |
+| pf_mem | `cells/pf_mem.spice`, drawn by `layout/pf_mem.py` | U1 integrator OTA, T1, C_SH 20 pF with R_S 12 kOhm, C_Y 1 pF on VREF, T3 and T4 with C_H and C_HB (1 pF each, on VREF), U3 symmetric OTA (lvt pair in its own well on the tail, res_high_po degeneration of the pair, loads, mirrors and outputs, B = 2), clamps of A and P |
 | pf_tg | `cells/pf_tg.spice` | T2, 4/0.5 NMOS with a 2/0.5 PMOS half |
 | pf_swdrv | `cells/pf_swdrv.spice` | break-before-make driver of T1 and T2 |
 | photofront | `cells/photofront.spice` | analog top, connections only |
@@ -54,13 +58,16 @@ Sizes come from the gm/ID tables in `sizing/` (see `sizing/README.md`).
 
 pf_mem is drawn by `layout/pf_mem.py` with gdstk, which writes
 `build/gds/pf_mem.gds` at build time (no GDS is committed). The U1 and U3
-pairs are common-centroid arrays with end dummies, the mirrors are
-interdigitated, C_SH is four 50 x 50 um plates with their top plates on Y,
-and T1's gate lines run behind a grounded shield. `signoff run
-signoff/pf_mem.toml` passes DRC (KLayout and Magic), LVS and the settling row
-on the extracted core. `signoff extract` gives an area of 32,145 um2 and
-1,496 fF of wiring capacitance (678 fF of it the n-well junction from vdd to
-vss, 87 fF on Y). `layout/plot.py` draws `doc/pf_mem_layout.png`.
+pairs are common-centroid arrays with end dummies on rails, U3's pair sits in
+its own n-well tied to its tail, U1's mirrors are common-centroid beside its
+pair, C_SH is a column of four 50 x 50 um plates with their top plates on Y,
+and C_Y, C_H and C_HB share a VREF bottom plate beside it. s1 and s1b each
+run between two vss tracks, and a met5 plate covers the devices against
+light, with no met5 over a MIM plate. `signoff run signoff/pf_mem.toml`
+passes DRC (KLayout and Magic), LVS and the settling row on the extracted
+core. `signoff extract` gives an area of 41,101 um2 and 2,616 fF of wiring
+capacitance (84 fF on Y, 36 fF on each of held and heldb).
+`layout/plot.py` draws `doc/pf_mem_layout.png`.
 
 ![pf_mem layout](doc/pf_mem_layout.png)
 

@@ -41,7 +41,7 @@ autozero technique" (Arnaud and Silveira, sections 2 and 3).
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Ambient photocurrent | 0 to 20 uA |
-| Photodiode capacitance | 20 pF (the bench model, with 100 MOhm of shunt resistance) |
+| Photodiode capacitance | up to 30 pF with 10 MOhm or more of shunt resistance (the benches use 20 pF and 100 MOhm, and 30 pF and 10 MOhm for the rows `pm_memory_30pf` and `pm_tia_30pf`) |
 | IREF | 10 uA, source resistance 10 MOhm or more, following PD |
 | Clock | 256 kHz |
 | Load on OUT | 2 pF |
@@ -215,9 +215,17 @@ that file.
 ## Layout
 
 The current memory pf_mem is drawn by `layout/pf_mem.py` (gdstk). Its area
-is 32,145 um2 with 1,496 fF of wiring capacitance. The U1 and U3 pairs are
-common-centroid arrays with end dummies, C_SH is four 50 x 50 um plates with
-their top plates on Y, and T1's gate lines run behind a grounded shield.
+is 41,101 um2 with 2,616 fF of wiring capacitance (`signoff extract`,
+commit f987bd1). The U1 and U3 pairs are common-centroid arrays with end
+dummies on rails, U3's pair sits in its own n-well tied to its tail, and
+U1's 1:3 NMOS mirrors are common-centroid beside its pair. C_SH is one column
+of four 50 x 50 um plates with their top plates on Y, and C_Y, C_H and C_HB
+are 22 x 22 um plates on a shared VREF bottom plate beside it. T1's gate
+lines s1 and s1b each run between two vss tracks over their whole length, and
+a VREF track runs between the held and heldb lines. A met5 plate covers the
+devices against light (on vss over the NMOS and PMOS groups, on VREF above
+U3's pair), and no met5 lies over a MIM plate. The extracted wiring puts
+84 fF on Y, 62 fF on A and 36 fF on each of held and heldb.
 
 ![pf_mem layout](pf_mem_layout.png)
 
@@ -229,18 +237,49 @@ with no routing or antenna violation.
 
 ![pf_seq layout](pf_seq_layout.png)
 
+## Noise and supply rejection
+
+In hold the held current is set by U3 alone: T3 and T4 open with T1 at the
+end of each window, and U3's two inputs stay on the 1 pF capacitors C_H and
+C_HB, both referenced to VREF. U1's noise and ripple therefore no longer
+reach the photodiode node. The input-referred noise density below is an
+estimate from `.noise` in hold at 20 uA, with the sampled kT/C noise of the
+hold capacitors excluded and the res_xhigh_po body of R_f left out by
+ngspice (its 0.3 pA/rtHz is added to the 4 kHz figure only). Flicker noise
+of U3's tail reference still dominates at 4 kHz.
+
+![input noise density](noise_density.png)
+
+| Corner | Density at 4 kHz (pA/rtHz) | In 10 Hz at 4 kHz (pA rms) |
+|---|---|---|
+| tt | 11.2 | 35.5 |
+| ss | 9.7 | 30.7 |
+| ff | 16.3 | 51.5 |
+
+These figures come from `signoff sim signoff/photofront.toml noise --corner
+tt,ss,ff` on commit 5b9eafb with pf_mem extracted. The stretch row asks for
+5 pA/rtHz and is not met.
+
+10 mV of ripple on vdd at 4 kHz reaches the input as the current below
+(`supply_ac`, the same run), about 10 to 13 nA over the corners and nearly
+flat from 100 Hz to 100 kHz. The `supply` bench, a whole-circuit transient
+with the sequencer, gives the row `supply_ripple`, whose limit is 10 nA; it
+is not met at every corner (see `signoff/pending`).
+
+![supply rejection](supply_rejection.png)
+
 ## Known limits
 
-- The input noise at 4 kHz is 45 to 52 pA/rtHz against the stretch goal of
-  5 pA/rtHz. U1's NMOS mirrors give 72% of it, through U3's Gm of about
-  100 uS.
-- At two crossings of the ranges bgood trips below 70% of IREF (64.6% at ss,
-  1.62 V, 85 C and 65.6% at tt with res and cap high), and at tt with res and
-  cap low and -40 C it trips at 98.7%. The trip follows res_high_po's corner
-  and tempco (`doc/crossings.rst`).
-- At ff, 1.98 V, -40 C the small-signal benches in hold land on a false
-  operating point of R_f, so their rows are not measured there. The
-  transient benches run normally at that crossing.
+- The input noise at 4 kHz is 9.7 to 16.3 pA/rtHz against the stretch goal
+  of 5 pA/rtHz. U3's tail reference (XMGM and XMREF in pf_bias) gives most
+  of it, because the pair's imbalance at 20 uA of held current carries the
+  tail's noise into the held current.
+- 10 mV of 4 kHz on vdd puts 10 to 16 nA on the input, against the 10 nA of
+  `supply_ripple`. U3's tail current follows vdd through its output
+  conductance.
+- At two crossings of the ranges bgood trips below 70% of IREF, and at one it
+  trips above 95%. The sheet spread of res_high_po alone uses nearly the
+  whole window of the row (`doc/design_notes.rst`, `doc/crossings.rst`).
 - READY stays high while an ambient step inside a hold, a stopped clock or
   light beyond U3's range leaves the cancellation invalid. There is no
   overrange flag yet.
