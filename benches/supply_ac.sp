@@ -20,7 +20,8 @@ Xpd p 0 photodiode idc=0
 .param light_ramp=20u
 Ilight p 0 DC 20u AC 0 PWL(0 0 2m 0 20m {light_ramp})
 Cload out 0 2p
-Xservo held out vref hold_servo
+.param servo_gm=5e-10
+Xservo held out vref hold_servo gservo={servo_gm}
 Xfollow y a held follow_servo
 Xreset heldb vref reset_servo
 
@@ -33,7 +34,7 @@ Xreset heldb vref reset_servo
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0
 .nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(sum)={seed5} v(out)={seed6} v(vref)={seed7} v(iref)={seed8} v(xfe.ib_tia)={seed9} v(xfe.ib_int)={seed10} v(xfe.ib_gm)={seed11} v(xfe.bgood)={seed12} v(xfe.s1)={seed13} v(xfe.s1b)={seed14} v(xfe.s2)={seed15} v(xfe.s2b)={seed16} v(held)={seed17} v(heldb)={seed18} v(xfe.xtia.rfm)={seed19} v(xfe.xtia.d4)={seed20}
 
-* pins for the op only: the floating nodes are drawn to the values that the
+* pins for the op only, with the servo off: the floating nodes are drawn to the values that the
 * ramped transient found, held against VREF as C_H holds it. Their 1 uS is needed because the servos make DC loops of
 * very high gain through held and Y, and Newton's method then leaves
 * the seeded point for the false one; at 4 kHz it is nothing against C_SH
@@ -57,6 +58,7 @@ foreach net $seed_nets
   alterparam seed$&k = $&seed
 end
 alterparam pin_gm = 1e-9
+alterparam servo_gm = 0
 reset
 op
 let vout_err_mv = 1000*(v(out) - v(vref))

@@ -59,7 +59,7 @@ XRMP4 rmp4d rmp4g vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0 seed21=0
 .nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(inn)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19} v(xfe.xtia.rfm)={seed20} v(xfe.xtia.d4)={seed21}
 
-* pins for the op only: the floating nodes are drawn to the values that the
+* pins for the op only, with the servo off: the floating nodes are drawn to the values that the
 * ramped transient found, held against VREF as C_H holds it. Their 1 uS is needed because the servos make DC loops of
 * very high gain through held and Y, and Newton's method then leaves
 * the seeded point for the false one; at 4 kHz it is nothing against C_SH
@@ -80,6 +80,7 @@ set seed_nets = ( a y p iout inn sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_
 * hold, 0 uA then 20 uA
 foreach light 0 20e-6
   alterparam pin_gm = 0
+  alterparam servo_gm = 5e-10
   alterparam light_ramp = $light
   let k = 0
   foreach net $seed_nets
@@ -97,6 +98,7 @@ foreach light 0 20e-6
     alterparam seed$&k = $&seed
   end
   alterparam pin_gm = 1e-9
+  alterparam servo_gm = 0
   reset
   alter ilight dc = $light
   op
@@ -227,6 +229,7 @@ end
 
 * sampling: T2 open, the memory loop sets P and Y
 alterparam pin_gm = 0
+alterparam servo_gm = 5e-10
 alterparam light_ramp = 20u
 let k = 0
 foreach net $seed_nets

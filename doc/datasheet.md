@@ -94,62 +94,67 @@ a schematic, then the figure with pf_mem drawn and extracted (C only) and the
 other blocks as schematics, which is what CI signs off. The logic rows have a
 single figure. The extracted figures come from `signoff sim
 signoff/photofront.toml tia memloop memhold settle powerdown frontend
-latebias biasloss pattern inject noise u3sweep bias clamp model -j 3` on
-commit 336f580, the schematic figures from the same command with
-`--schematic`, and the logic rows from `signoff sim signoff/photofront.toml
-sequencer` on commit 522d57a and `flow` on commit 33c8629. The table was made by
-`doc/plots/results_table.py` from those runs' `spec/values.csv`. Corners are
-tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C,
-res and cap low). The model bench's bgood trip was changed after commit
-336f580, and the model rows at tt, ss and ff printed the same figures again
-on commit 20ee507.
+latebias biasloss pattern inject noise u3sweep bias clamp model supply
+sequencer flow -j 3` on commit 576c952, except the model rows, which come
+from `signoff sim signoff/photofront.toml model` on commit 85cd53a with the
+model bench's hold_ac seeds of this release (on 576c952 its block run at ss
+fell on a false operating point). The schematic figures come from the same
+benches with `--schematic` on commit 5b9eafb, whose netlists equal those of
+576c952. The table was made by `doc/plots/results_table.py` from those runs'
+`spec/values.csv`. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and
+cap high) and ff (1.98 V, 85 C, res and cap low).
 
 | Row | Figure | Limit | Unit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| tone_typical | `frontend.tone_mv` | 14 to 26 | mV | 19.68 / 19.68 |  |  |
-| tone | `frontend.tone_mv` | 14 to 26 | mV | 19.68 / 19.68 | 24.35 / 24.35 | 15.92 / 15.94 |
-| residual | `frontend.residual_mv` | at most 25 | mV | 0.8961 / 0.8469 | 2.129 / 2.144 | 3.571 / 3.425 |
-| transimpedance | `tia.zt_kohm` | 70 to 130 | kOhm | 98.55 / 98.55 | 121.4 / 121.4 | 79.97 / 79.96 |
-| pm_tia | `tia.pm_deg` | at least 55 | deg | 83.79 / 83.79 | 84.21 / 84.21 | 83.19 / 83.2 |
-| pm_memory | `memloop.pm_deg` | at least 50 | deg | 70.29 / 69 | 77.6 / 75.79 | 60.8 / 59.94 |
-| pm_hold | `memhold.pm_deg` | at least 50 | deg | 78.31 / 72.69 | 78.91 / 73.9 | 77.94 / 72.07 |
-| settling | `settle.settle_us` | at most 4 | us |  | 1.213 / 1.264 |  |
-| wake | `frontend.ready_us` | at most 25 | us | 20.54 / 20.54 | 20.55 / 20.55 | 20.57 / 20.57 |
-| active_current | `frontend.iactive_ua` | at most 250 | uA | 171.5 / 171.4 |  |  |
-| powerdown_current | `powerdown.ipd_ua` | at most 1 | uA | 0.002965 / 0.003402 | 0.0001405 / 0.0004603 | 0.5085 / 0.5091 |
+| tone_typical | `frontend.tone_mv` | 14 to 26 | mV | 19.76 / 19.76 |  |  |
+| tone | `frontend.tone_mv` | 14 to 26 | mV | 19.76 / 19.76 | 24.25 / 24.25 | 16.11 / 16.06 |
+| residual | `frontend.residual_mv` | at most 25 | mV | 4.44 / 4.447 | 1.566 / 1.545 | 10.02 / 10.16 |
+| transimpedance | `tia.zt_kohm` | 70 to 130 | kOhm | 98.47 / 98.47 | 121.1 / 121.1 | 79.98 / 79.98 |
+| pm_tia | `tia.pm_deg` | at least 55 | deg | 68.26 / 68.26 | 69.35 / 69.35 | 69.27 / 69.26 |
+| pm_memory | `memloop.pm_deg` | at least 50 | deg | 76.39 / 73.32 | 72.72 / 69.02 | 77.14 / 75.26 |
+| pm_hold | `memhold.pm_deg` | at least 50 | deg | 66.85 / 59.25 | 69.19 / 61.46 | 65.63 / 58.79 |
+| settling | `settle.settle_us` | at most 4 | us |  | 2.356 / 2.352 |  |
+| wake | `frontend.ready_us` | at most 25 | us | 21.43 / 21.44 | 21.41 / 21.42 | 21.59 / 21.6 |
+| active_current | `frontend.iactive_ua` | at most 250 | uA | 174.2 / 174.2 |  |  |
+| powerdown_current | `powerdown.ipd_ua` | at most 1 | uA | 0.003003 / 0.00338 | 0.0001438 / 0.0004354 | 0.5187 / 0.5193 |
 | mismatch_yield | `inject.pass` | at least 0.95 |  |  | 1 / 1 (mean of 20 samples) |  |
-| noise | `noise.in_pa` | at most 5, stretch | pA/rtHz | 48.15 / 48.41 | 45.19 / 45.33 | 51.23 / 51.49 |
-| model_agreement | `model.zt_error_pct` | at most 5 | % | 0.0003486 / 0.0005075 | 0.003887 / 0.00422 | 0.00796 / 0.009291 |
+| noise | `noise.in_pa` | at most 5, stretch | pA/rtHz | 11.14 / 11.22 | 9.77 / 9.709 | 16.26 / 16.28 |
+| model_agreement | `model.zt_error_pct` | at most 5 | % | 0.4249 / 0.4239 | 0.5505 / 0.5477 | 0.3487 / 0.3439 |
 | sequencer_bench | `sequencer.failures` | at most 0 |  | 0 |  |  |
 | sequencer_reset | `sequencer.unknown_outputs` | at most 0 |  | 0 |  |  |
 | sequencer_setup_slack | `flow.setup_slack_ns` | at least 0 | ns | 4.204 |  |  |
 | sequencer_hold_slack | `flow.hold_slack_ns` | at least 0 | ns | 0.1608 |  |  |
 | sequencer_route | `flow.violations` | at most 0 |  | 0 |  |  |
-| headroom | `tia.headroom_mv` | at least 50 | mV | 376.1 / 376.1 | 263.8 / 263.8 | 326.4 / 325.7 |
-| transconductor_zero | `u3sweep.u3_a_zero_v` | at least 0.15 | V | 0.477 / 0.477 | 0.4936 / 0.4936 | 0.445 / 0.445 |
-| transconductor_tails | `u3sweep.u3_tail_margin_mv` | at least 50 | mV | 364.4 / 364.6 | 131.1 / 135 | 316.4 / 316.1 |
-| transconductor_gm | `u3sweep.u3_gm20_us` | at least 75 | uS | 94.47 / 94.32 | 85.18 / 84.49 | 103.1 / 103.4 |
-| transconductor_range | `u3sweep.is_max_ua` | at least 27.5 | uA | 37.13 / 37.05 | 33.04 / 32.75 | 39.89 / 40.03 |
-| settling_after_hold_step | `settle.settle_hold_step_us` | at most 4 | us | 1.304 / 1.318 | 1.213 / 1.196 | 1.539 / 1.558 |
-| pattern | `pattern.pattern_residual_mv` | at most 25 | mV | 0.6852 / 0.6269 | 2.762 / 2.816 | 3.329 / 3.175 |
-| photodiode_overload | `settle.p_overload_mv` | at most 300 | mV | 164.7 / 164.7 | 242.6 / 242.6 | 155.8 / 155.8 |
-| droop | `frontend.droop_mv` | at most 5 | mV | 0.3045 / 0.3022 | 0.2414 / 0.239 | 0.03741 / 0.1996 |
-| late_bias_residual | `latebias.residual_mv` | at most 25 | mV | 0.8961 / 0.8469 | 2.142 / 2.158 | 3.571 / 3.419 |
-| late_bias_window | `latebias.ready_after_bias_us` | at least 11.7 | us | 17.66 / 17.66 | 17.64 / 17.64 | 17.63 / 17.63 |
-| bias_loss_ready | `biasloss.ready_drop_us` | at most 12 | us | 9.804 / 9.806 | 9.8 / 9.797 | 9.874 / 9.874 |
-| bias_loss_rewake | `biasloss.rewake_us` | at most 25 | us | 16.11 / 16.12 | 16.1 / 16.1 | 16.09 / 16.09 |
-| bias_loss_residual | `biasloss.rewake_residual_mv` | at most 25 | mV | 0.6264 / 0.5799 | 1.907 / 1.921 | 3.288 / 3.17 |
-| bias_loss_node_low | `biasloss.p_min_v` | at least -0.3 | V | -0.01134 / -0.01151 | -0.01371 / -0.01404 | -0.009657 / -0.009778 |
-| bias_loss_node_high | `biasloss.p_max_v` | at most 1.92 | V | 0.5335 / 0.5371 | 0.5296 / 0.5335 | 0.5306 / 0.5336 |
-| photodiode_node_low | `frontend.p_min_v` | at least -0.3 | V | -0.00381 / -0.003812 | -0.003972 / -0.003806 | -0.003839 / -0.003842 |
-| photodiode_node_high | `frontend.p_max_v` | at most 1.92 | V | 0.5337 / 0.5371 | 0.5286 / 0.5331 | 0.5299 / 0.532 |
-| bias_good_trip | `bias.trip_mirror_pct` | 70 to 95 | % | 76.18 / 76.18 | 75.57 / 75.57 | 81.71 / 81.71 |
-| bias_good_margin | `bias.trip_mirror_pct` | at most 95 | % | 82.17 / 82.17 (temp=-40)<br>71.18 / 71.18 (temp=85) | 75.57 / 75.57 (temp=-40)<br>64.58 / 64.58 (temp=85) | 92.75 / 92.75 (temp=-40)<br>81.71 / 81.71 (temp=85) |
-| clamp_leakage | `clamp.clamp_leak_na` | at most 2 | nA | 0.002161 / 0.002161 | 2.358e-06 / 2.358e-06 | 0.1231 / 0.1231 |
-| model_transimpedance | `model.zt_kohm` | 70 to 130 | kOhm | 98.53 / 98.52 | 121.9 / 121.9 | 79.63 / 79.63 |
+| headroom | `tia.headroom_mv` | at least 50 | mV | 257.2 / 257.2 | 239.6 / 239.4 | 99.02 / 99.03 |
+| transconductor_zero | `u3sweep.u3_a_zero_v` | at least 0.15 | V | 0.4661 / 0.4661 | 0.5085 / 0.5085 | 0.4529 / 0.4532 |
+| transconductor_tails | `u3sweep.u3_tail_margin_mv` | at least 50 | mV | 331.2 / 331.2 | 106.8 / 106.3 | 258 / 258.1 |
+| transconductor_gm | `u3sweep.u3_gm20_us` | at least 75 | uS | 91.49 / 91.45 | 105.7 / 105.7 | 78.84 / 78.85 |
+| transconductor_range | `u3sweep.is_max_ua` | at least 27.5 | uA | 35.46 / 35.46 | 33.22 / 33.2 | 36.56 / 36.57 |
+| settling_after_hold_step | `settle.settle_hold_step_us` | at most 4 | us | 2.079 / 2.091 | 2.073 / 2.107 | 2.825 / 2.815 |
+| pattern | `pattern.pattern_residual_mv` | at most 25 | mV | 4.31 / 4.249 | 1.101 / 1.126 | 11 / 10.79 |
+| photodiode_overload | `settle.p_overload_mv` | at most 300 | mV | 164.4 / 164.4 | 223.1 / 223.1 | 165 / 165 |
+| droop | `frontend.droop_mv` | at most 5 | mV | 0.1133 / 0.1026 | 2.402 / 2.327 | 1.618 / 0.9501 |
+| late_bias_residual | `latebias.residual_mv` | at most 25 | mV | 4.448 / 4.447 | 1.565 / 1.546 | 10.01 / 10.15 |
+| late_bias_window | `latebias.ready_after_bias_us` | at least 11.7 | us | 16.69 / 16.7 | 16.72 / 16.7 | 16.53 / 16.51 |
+| bias_loss_ready | `biasloss.ready_drop_us` | at most 12 | us | 9.658 / 9.641 | 9.59 / 9.583 | 9.799 / 9.81 |
+| bias_loss_rewake | `biasloss.rewake_us` | at most 25 | us | 19.44 / 19.43 | 15.64 / 15.64 | 19.21 / 19.21 |
+| bias_loss_residual | `biasloss.rewake_residual_mv` | at most 25 | mV | 4.364 / 4.385 | 0.7478 / 0.694 | 10.04 / 10.19 |
+| bias_loss_node_low | `biasloss.p_min_v` | at least -0.3 | V | -0.009135 / -0.009927 | -0.009182 / -0.009898 | -0.01193 / -0.01329 |
+| bias_loss_node_high | `biasloss.p_max_v` | at most 1.92 | V | 0.5553 / 0.5589 | 0.587 / 0.593 | 0.5235 / 0.5267 |
+| photodiode_node_low | `frontend.p_min_v` | at least -0.3 | V | -0.00381 / -0.003813 | -0.003802 / -0.003807 | -0.003837 / -0.00384 |
+| photodiode_node_high | `frontend.p_max_v` | at most 1.92 | V | 0.5548 / 0.5584 | 0.5857 / 0.5924 | 0.5238 / 0.5262 |
+| supply_ripple | `supply.ripple_na` | at most 10 | nA | 11.68 / 11.63 | 15.94 / 15.71 | 12.97 / 13.2 |
+| pm_memory_30pf | `memloop.pm_deg` | at least 50 | deg | 67.74 / 64.94 (pd_cap=30p pd_shunt=10meg) | 67.5 / 63.69 (pd_cap=30p pd_shunt=10meg) | 67.61 / 65.74 (pd_cap=30p pd_shunt=10meg) |
+| pm_tia_30pf | `tia.pm_deg` | at least 55 | deg | 68.26 / 68.26 (pd_cap=30p pd_shunt=10meg) | 69.35 / 69.35 (pd_cap=30p pd_shunt=10meg) | 69.27 / 69.26 (pd_cap=30p pd_shunt=10meg) |
+| bias_good_trip | `bias.trip_mirror_pct` | 70 to 95 | % | 80.69 / 80.69 | 75.07 / 75.07 | 91.26 / 91.26 |
+| bias_good_margin | `bias.trip_mirror_pct` | at most 95 | % | 83.17 / 83.17 (temp=-40)<br>79.2 / 79.2 (temp=85) | 75.07 / 75.07 (temp=-40)<br>71.12 / 71.12 (temp=85) | 94.75 / 94.75 (temp=-40)<br>91.26 / 91.26 (temp=85) |
+| clamp_leakage | `clamp.clamp_leak_na` | at most 2 | nA | 0.002293 / 0.002293 | 2.081e-06 / 2.081e-06 | 0.1392 / 0.1392 |
+| model_transimpedance | `model.zt_kohm` | 70 to 130 | kOhm | 98.45 / 98.45 | 121.6 / 121.6 | 79.66 / 79.66 |
 
-Every row is met except the noise stretch row, which gates nothing. The
-residual, settling and mismatch rows are the specification's rows 1, 4 and 7,
+Every row is met except the noise stretch row, which gates nothing, and
+`supply_ripple`, which is open in `signoff/pending`. The residual at ff rose
+from 3.4 to 10.2 mV with the hold switches T3 and T4, whose charge lands on
+the 1 pF hold capacitors uncorrected. The settling and mismatch rows are the specification's rows 1, 4 and 7,
 which it sets on the extracted core. The transimpedance and tone carry the
 kit's tempco of res_xhigh_po, which ngspice drops: each bench scales the
 share of OUT across R_f by the kit's R_f over the simulated one. ngspice has
@@ -157,7 +162,7 @@ no periodic noise analysis, so the noise figure is an estimate from `.noise`
 in hold and leaves out the sampled kT/C noise.
 
 `signoff run signoff/pf_mem.toml` signs off the drawn core alone: DRC in
-KLayout and Magic, LVS, and 1.26 us of settling at ss on its extracted
+KLayout and Magic, LVS, and 2.2 us of settling at ss on its extracted
 netlist.
 
 ## The model against the transistors
@@ -277,9 +282,15 @@ is not met at every corner (see `signoff/pending`).
 - 10 mV of 4 kHz on vdd puts 10 to 16 nA on the input, against the 10 nA of
   `supply_ripple`. U3's tail current follows vdd through its output
   conductance.
-- At two crossings of the ranges bgood trips below 70% of IREF, and at one it
-  trips above 95%. The sheet spread of res_high_po alone uses nearly the
-  whole window of the row (`doc/design_notes.rst`, `doc/crossings.rst`).
+- At tt with res and cap low, a crossing of the ranges, bgood trips at 96.7%
+  of IREF (98.7% at -40 C), above the 95% of its row. The sheet spread of
+  res_high_po alone uses nearly the whole window of the row
+  (`doc/design_notes.rst`, `doc/crossings.rst`).
+- At the same crossing the settle bench's window after a 20 to 0 uA step
+  inside the hold ends with the held current 1.8 uA off, which is not yet
+  analysed.
+- At ff, 1.98 V, -40 C the model bench's block run in hold lands on a false
+  operating point, so the model rows are not measured there.
 - READY stays high while an ambient step inside a hold, a stopped clock or
   light beyond U3's range leaves the cancellation invalid. There is no
   overrange flag yet.
