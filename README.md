@@ -81,23 +81,25 @@ pf_mem drawn and extracted, from the runs that the datasheet names:
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tone amplitude at 4 kHz (mV) | 14 to 26 | 19.7 | 24.3 | 15.9 |
-| DC residual over the first hold (mV) | at most 25 | 0.85 | 2.14 | 3.43 |
-| transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.5 | 121.4 | 80.0 |
-| TIA phase margin (deg) | at least 55 | 83.8 | 84.2 | 83.2 |
-| memory loop phase margin, sampling (deg) | at least 50 | 69.0 | 75.8 | 59.9 |
-| settling to 1/1000, both directions (us) | at most 4, ss | | 1.26 | |
-| wake to READY, worst clock phase (us) | at most 25 | 20.5 | 20.6 | 20.6 |
-| active current (uA) | at most 250, tt | 171.4 | | |
-| power-down current (uA) | at most 1 | 0.003 | 0.0005 | 0.51 |
+| tone amplitude at 4 kHz (mV) | 14 to 26 | 19.8 | 24.3 | 16.1 |
+| DC residual over the first hold (mV) | at most 25 | 4.45 | 1.55 | 10.2 |
+| transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.9 | 121.8 | 80.2 |
+| TIA phase margin (deg) | at least 55 | 68.3 | 69.3 | 69.3 |
+| memory loop phase margin, sampling (deg) | at least 50 | 73.3 | 69.0 | 75.3 |
+| memory loop phase margin, 30 pF photodiode (deg) | at least 50 | 64.9 | 63.7 | 65.7 |
+| settling to 1/1000, both directions (us) | at most 4, ss | | 2.35 | |
+| wake to READY, worst clock phase (us) | at most 25 | 21.4 | 21.4 | 21.6 |
+| active current (uA) | at most 250, tt | 174.2 | | |
+| power-down current (uA) | at most 1 | 0.003 | 0.0004 | 0.52 |
 | mismatch yield, 20 samples | at least 0.95, ss | | 1.0 | |
-| model against transistors, Zt at 4 kHz (%) | at most 5 | 0.0005 | 0.004 | 0.009 |
-| input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 48.4 | 45.3 | 51.5 |
+| model against transistors, Zt at 4 kHz (%) | at most 5 | 0.0009 | 0.0008 | 0.015 |
+| input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 11.2 | 9.7 | 16.3 |
+| supply ripple, 10 mV at 4 kHz on vdd (nA) | at most 10 | 11.6 | 15.7 | 13.2 |
 
 The sequencer's self-checking bench and reset test find no failure and no
 unknown output, and the routed pf_seq has 4.2 ns of setup and 0.16 ns of hold
 slack at the slow and fast corners with a 5% derate, with no violation. The
-noise stretch row is not met. What is still open, including the misses found
+noise stretch row and the supply row are not met. What is still open, including the misses found
 at the crossings of the ranges, is listed in `signoff/pending`, which CI
 prints.
 

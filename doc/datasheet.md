@@ -95,12 +95,15 @@ other blocks as schematics, which is what CI signs off. The logic rows have a
 single figure. The extracted figures come from `signoff sim
 signoff/photofront.toml tia memloop memhold settle powerdown frontend
 latebias biasloss pattern inject noise u3sweep bias clamp model supply
-sequencer flow -j 3` on commit 576c952, except the model rows, which come
-from `signoff sim signoff/photofront.toml model` on commit 85cd53a with the
-model bench's hold_ac seeds of this release (on 576c952 its block run at ss
-fell on a false operating point). The schematic figures come from the same
-benches with `--schematic` on commit 5b9eafb, whose netlists equal those of
-576c952. The table was made by `doc/plots/results_table.py` from those runs'
+sequencer flow -j 3` on commit 576c952, except the rows of tia, memhold,
+noise and model, which come from `signoff sim signoff/photofront.toml tia
+memhold noise model supply_ac --corner tt,ss,ff` on commit a420f67, where the
+hold benches switch their servo off for the op and the model bench's block
+run seeds U3's inner nets (on 576c952 that block run fell on a false
+operating point at ss). The schematic figures come from the same benches with
+`--schematic` on commit 5b9eafb, whose netlists equal those of a420f67, with the
+servo still on in the hold benches' op (their transimpedance reads 0.4% low
+there). The table was made by `doc/plots/results_table.py` from those runs'
 `spec/values.csv`. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and
 cap high) and ff (1.98 V, 85 C, res and cap low).
 
@@ -109,7 +112,7 @@ cap high) and ff (1.98 V, 85 C, res and cap low).
 | tone_typical | `frontend.tone_mv` | 14 to 26 | mV | 19.76 / 19.76 |  |  |
 | tone | `frontend.tone_mv` | 14 to 26 | mV | 19.76 / 19.76 | 24.25 / 24.25 | 16.11 / 16.06 |
 | residual | `frontend.residual_mv` | at most 25 | mV | 4.44 / 4.447 | 1.566 / 1.545 | 10.02 / 10.16 |
-| transimpedance | `tia.zt_kohm` | 70 to 130 | kOhm | 98.47 / 98.47 | 121.1 / 121.1 | 79.98 / 79.98 |
+| transimpedance | `tia.zt_kohm` | 70 to 130 | kOhm | 98.47 / 98.89 | 121.1 / 121.8 | 79.98 / 80.24 |
 | pm_tia | `tia.pm_deg` | at least 55 | deg | 68.26 / 68.26 | 69.35 / 69.35 | 69.27 / 69.26 |
 | pm_memory | `memloop.pm_deg` | at least 50 | deg | 76.39 / 73.32 | 72.72 / 69.02 | 77.14 / 75.26 |
 | pm_hold | `memhold.pm_deg` | at least 50 | deg | 66.85 / 59.25 | 69.19 / 61.46 | 65.63 / 58.79 |
@@ -118,8 +121,8 @@ cap high) and ff (1.98 V, 85 C, res and cap low).
 | active_current | `frontend.iactive_ua` | at most 250 | uA | 174.2 / 174.2 |  |  |
 | powerdown_current | `powerdown.ipd_ua` | at most 1 | uA | 0.003003 / 0.00338 | 0.0001438 / 0.0004354 | 0.5187 / 0.5193 |
 | mismatch_yield | `inject.pass` | at least 0.95 |  |  | 1 / 1 (mean of 20 samples) |  |
-| noise | `noise.in_pa` | at most 5, stretch | pA/rtHz | 11.14 / 11.22 | 9.77 / 9.709 | 16.26 / 16.28 |
-| model_agreement | `model.zt_error_pct` | at most 5 | % | 0.4249 / 0.4239 | 0.5505 / 0.5477 | 0.3487 / 0.3439 |
+| noise | `noise.in_pa` | at most 5, stretch | pA/rtHz | 11.14 / 11.23 | 9.77 / 9.71 | 16.26 / 16.29 |
+| model_agreement | `model.zt_error_pct` | at most 5 | % | 0.4249 / 0.0009285 | 0.5505 / 0.0007641 | 0.3487 / 0.01465 |
 | sequencer_bench | `sequencer.failures` | at most 0 |  | 0 |  |  |
 | sequencer_reset | `sequencer.unknown_outputs` | at most 0 |  | 0 |  |  |
 | sequencer_setup_slack | `flow.setup_slack_ns` | at least 0 | ns | 4.204 |  |  |
@@ -149,7 +152,7 @@ cap high) and ff (1.98 V, 85 C, res and cap low).
 | bias_good_trip | `bias.trip_mirror_pct` | 70 to 95 | % | 80.69 / 80.69 | 75.07 / 75.07 | 91.26 / 91.26 |
 | bias_good_margin | `bias.trip_mirror_pct` | at most 95 | % | 83.17 / 83.17 (temp=-40)<br>79.2 / 79.2 (temp=85) | 75.07 / 75.07 (temp=-40)<br>71.12 / 71.12 (temp=85) | 94.75 / 94.75 (temp=-40)<br>91.26 / 91.26 (temp=85) |
 | clamp_leakage | `clamp.clamp_leak_na` | at most 2 | nA | 0.002293 / 0.002293 | 2.081e-06 / 2.081e-06 | 0.1392 / 0.1392 |
-| model_transimpedance | `model.zt_kohm` | 70 to 130 | kOhm | 98.45 / 98.45 | 121.6 / 121.6 | 79.66 / 79.66 |
+| model_transimpedance | `model.zt_kohm` | 70 to 130 | kOhm | 98.45 / 98.87 | 121.6 / 122.2 | 79.66 / 79.92 |
 
 Every row is met except the noise stretch row, which gates nothing, and
 `supply_ripple`, which is open in `signoff/pending`. The residual at ff rose
@@ -179,9 +182,9 @@ periods of the first hold.
 
 | Corner | Model Zt | Transistor Zt | Error | Model phase | Transistor phase |
 |---|---|---|---|---|---|
-| tt | 98.52 kOhm | 98.52 kOhm | 0.0005% | -0.39 deg | -0.52 deg |
-| ss | 121.87 kOhm | 121.87 kOhm | 0.004% | -0.47 deg | -0.61 deg |
-| ff | 79.63 kOhm | 79.64 kOhm | 0.009% | -0.33 deg | -0.46 deg |
+| tt | 98.87 kOhm | 98.87 kOhm | 0.0009% | -0.38 deg | -0.52 deg |
+| ss | 122.23 kOhm | 122.23 kOhm | 0.0008% | -0.46 deg | -0.61 deg |
+| ff | 79.92 kOhm | 79.93 kOhm | 0.015% | -0.32 deg | -0.45 deg |
 
 These are the extracted runs of the results table. The model uses a single
 pole for the TIA, placed 3 dB under the 4 kHz value of the `.ac` run, and
