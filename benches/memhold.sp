@@ -16,7 +16,8 @@ Xfe vdd 0 iref pd sample p iout sum sum out vref y u1out a held heldb frontend_o
 Vis iout p 0
 Xprobe u1out a tian_probe
 .param servo_gm=5e-10
-Xservo held out vref hold_servo gservo={servo_gm}
+.param servo_on=1
+Xservo held out vref hold_servo gservo={servo_gm*servo_on}
 Xfollow y a held follow_servo
 Xreset heldb vref reset_servo
 Xpd p 0 photodiode idc=0
@@ -54,7 +55,7 @@ set seed_nets = ( a u1out y p iout sum out vref iref xfe.ib_tia xfe.ib_int xfe.i
 
 foreach light 0 20e-6
   alterparam pin_gm = 0
-  alterparam servo_gm = 5e-10
+  alterparam servo_on = 1
   alterparam light_ramp = $light
   let k = 0
   foreach net $seed_nets
@@ -72,7 +73,7 @@ foreach light 0 20e-6
     alterparam seed$&k = $&seed
   end
   alterparam pin_gm = 1e-9
-  alterparam servo_gm = 0
+  alterparam servo_on = 0
   reset
   alter ilight dc = $light
   op

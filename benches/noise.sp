@@ -22,7 +22,8 @@ Xpd p 0 photodiode idc=0
 Ilight p 0 DC 20u AC 0 PWL(0 0 2m 0 20m {light_ramp})
 Cload out 0 2p
 .param servo_gm=5e-10
-Xservo held out vref hold_servo gservo={servo_gm}
+.param servo_on=1
+Xservo held out vref hold_servo gservo={servo_gm*servo_on}
 Xfollow y a held follow_servo
 Xreset heldb vref reset_servo
 
@@ -65,7 +66,7 @@ foreach net $seed_nets
   alterparam seed$&k = $&seed
 end
 alterparam pin_gm = 1e-9
-alterparam servo_gm = 0
+alterparam servo_on = 0
 reset
 op
 let vout_err_mv = 1000*(v(out) - v(vref))

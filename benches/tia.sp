@@ -24,7 +24,8 @@ Xpd p 0 photodiode idc=0 cpd={pd_cap} rsh={pd_shunt}
 Ilight p 0 DC 20u AC 0 PWL(0 0 2m 0 20m {light_ramp})
 Cload out 0 2p
 .param servo_gm=5e-10
-Xservo held out vref hold_servo gservo={servo_gm}
+.param servo_on=1
+Xservo held out vref hold_servo gservo={servo_gm*servo_on}
 Xfollow y a held follow_servo
 Xreset heldb vref reset_servo
 
@@ -80,7 +81,7 @@ set seed_nets = ( a y p iout inn sum out vref iref xfe.ib_tia xfe.ib_int xfe.ib_
 * hold, 0 uA then 20 uA
 foreach light 0 20e-6
   alterparam pin_gm = 0
-  alterparam servo_gm = 5e-10
+  alterparam servo_on = 1
   alterparam light_ramp = $light
   let k = 0
   foreach net $seed_nets
@@ -98,7 +99,7 @@ foreach light 0 20e-6
     alterparam seed$&k = $&seed
   end
   alterparam pin_gm = 1e-9
-  alterparam servo_gm = 0
+  alterparam servo_on = 0
   reset
   alter ilight dc = $light
   op
@@ -229,7 +230,7 @@ end
 
 * sampling: T2 open, the memory loop sets P and Y
 alterparam pin_gm = 0
-alterparam servo_gm = 5e-10
+alterparam servo_on = 1
 alterparam light_ramp = 20u
 let k = 0
 foreach net $seed_nets

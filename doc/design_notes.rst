@@ -566,6 +566,17 @@ vdd. Four causes were found and mended in turn.
    body. A guard on R_f's middle node conducts only outside -0.4 to 2.2 V, so
    it leaves the true point and the ac alone.
 
+With the pins on, the hold servo still fed ``held`` from OUT at 0.5 nS in the
+ac runs, which the 1 uS pin turned into a loop that read the transimpedance
+0.4% low and the model's agreement at 0.34 to 0.55%. The servo is now off for
+the op, ac and noise runs (the pin holds ``held`` where the servo left it in
+the transient), and the agreement is 0.0008 to 0.015% again. The test that a
+bench without its servo withholds its figures still passes, because the
+servo's strength and its switch are two parameters. The model bench's block
+run in hold also seeds U3's inner nets, without which it fell on a false point
+at ss; the other hold benches do not, because under the planted layout fault
+only the top cell's labelled nets can be named.
+
 A ramped start that sampled for 50 ms before the hold was tried and dropped:
 with T2 open R_f's node ran away during the ramp. memloop ramps for 5 ms
 only, because under the planted R_S fault its loop oscillates and a 100 ms
