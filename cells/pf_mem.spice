@@ -30,12 +30,12 @@ XCY y vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMT3N a s1 held vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3P a s1b held vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_H 1 pF, top plate on held, bottom plate on VREF so that VREF stays common-mode to U3.
-* With R_S it puts a pole at A near 20 MHz; 4 pF cost the memory loop 9 deg
+* With R_S it puts a pole at A near 13 MHz; 4 pF cost the memory loop 9 deg
 XCH held vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* T4 and C_HB copy T3 and C_H on U3's VREF input, so that the pair's gate-to-well
-* capacitance (about 0.14 pF to vdd) and the switch charge move both gates alike.
-* With held alone, 10 mV on vdd moved held by 1.25 mV and the held current by 130 nA
+* T4 and C_HB copy T3 and C_H on U3's VREF input, so that the switch charge and
+* the pair's gate couplings move both gates alike. With held alone (and the pair's
+* well still on vdd), 10 mV on vdd moved the held current by 130 nA
 XMT4N vref s1 heldb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4P vref s1b heldb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCHB heldb vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -58,7 +58,7 @@ XMN4 d4 d2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.2
 XMP3 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 XMP4 u1out d4 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=35 ps=35
 
-* U3 bias: 5 uA diode, one 20 uA tail at L 1, whose output conductance sets most
+* U3 bias: 5 uA diode, one tail of about 18 uA at L 1, whose output conductance sets most
 * of the held current's supply ripple: the pair splits a tail ripple 3:1 at 20 uA.
 * 50 mV of high_po under each halves the tail's flicker; 0.1 V left the tail in
 * triode at ss with the pair at full scale

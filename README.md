@@ -43,7 +43,7 @@ the review findings with the run that covers each.
 
 | Block | File | Contents |
 |---|---|---|
-| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 76 to 82% of IREF, power-down switches |
+| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 75 to 91% of IREF, VREF's source at L 8 on its own diode, power-down switches |
 | pf_tia | `cells/pf_tia.spice` | U2 symmetric OTA (lvt pair, B = 3), R_f 104 kOhm (half res_xhigh_po, half res_high_po), C_f 2 pF, overload clamps across R_f, OUT clamp |
 | pf_mem | `cells/pf_mem.spice`, drawn by `layout/pf_mem.py` | U1 integrator OTA, T1, C_SH 20 pF with R_S 12 kOhm, C_Y 1 pF on VREF, T3 and T4 with C_H and C_HB (1 pF each, on VREF), U3 symmetric OTA (lvt pair in its own well on the tail, res_high_po degeneration of the pair, loads, mirrors and outputs, B = 2), clamps of A and P |
 | pf_tg | `cells/pf_tg.spice` | T2, 4/0.5 NMOS with a 2/0.5 PMOS half |
