@@ -24,21 +24,20 @@ Xpd p 0 photodiode idc=0 cpd={pd_cap} rsh={pd_shunt}
 Ilight p 0 DC 20u PWL(0 0 1.5m 0 3m {light_ramp})
 Cload out 0 2p
 
-
 * ramped start: with the drawn core a plain op puts U3 at a rail at ff, 1.98 V,
 * -40 C. A transient that powers up from 0 V settles into the true point, and
 * its last values seed these nodesets for the op.
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0
 .nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(sum)={seed5} v(out)={seed6} v(vref)={seed7} v(iref)={seed8} v(xfe.ib_tia)={seed9} v(xfe.ib_int)={seed10} v(xfe.ib_gm)={seed11} v(xfe.bgood)={seed12} v(xfe.s1)={seed13} v(xfe.s1b)={seed14} v(xfe.s2)={seed15} v(xfe.s2b)={seed16} v(held)={seed17} v(heldb)={seed18} v(xfe.xtia.rfm)={seed19} v(xfe.xtia.d4)={seed20}
 
-* pins for the op only: the floating nodes are drawn to the values that the
-* ramped transient found, held against VREF as C_H holds it. Their 1 uS is needed because the servos make DC loops of
-* very high gain through held and Y, and Newton's method then leaves
-* the seeded point for the false one; at 4 kHz it is nothing against C_SH
 * guard on R_f's middle node: the false point of res_xhigh_po's body lies hundreds
 * of volts out, and the ramped transient could run into it. The guard conducts
 * only outside -0.4 to 2.2 V, so it leaves the true point and the ac alone
 Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
+
+* pins for the op only: held (against VREF, as C_H holds it) and Y are drawn by
+* 1 uS to the values that the ramped transient found, as in the hold benches.
+* At the loop's crossover they are small against C_H and C_SH
 .param pin_gm=0
 Bpinheld 0 held I = 1000*pin_gm*(seed17 - seed7 - v(held) + v(vref))
 Bpiny 0 y I = 1000*pin_gm*(seed2 - v(y))

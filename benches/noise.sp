@@ -42,14 +42,16 @@ Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0 seed20=0 seed21=0
 .nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(inn)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19} v(xfe.xtia.rfm)={seed20} v(xfe.xtia.d4)={seed21}
 
-* pins for the op only, with the servo off: the floating nodes are drawn to the values that the
-* ramped transient found, held against VREF as C_H holds it. Their 1 uS is needed because the servos make DC loops of
-* very high gain through held and Y, and Newton's method then leaves
-* the seeded point for the false one; at 4 kHz it is nothing against C_SH
 * guard on R_f's middle node: the false point of res_xhigh_po's body lies hundreds
 * of volts out, and the ramped transient could run into it. The guard conducts
 * only outside -0.4 to 2.2 V, so it leaves the true point and the ac alone
 Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
+
+* pins for the op only, with the servo off: held (against VREF, as C_H holds
+* it) and Y are drawn by 1 uS to the values that the ramped transient found.
+* The servos make DC loops of very high gain through both floating nodes, and
+* from the bare seeds Newton's method leaves for the false point. At 4 kHz the
+* pins are small against C_H and C_SH
 .param pin_gm=0
 Bpinheld 0 held I = 1000*pin_gm*(seed18 - seed8 - v(held) + v(vref))
 Bpiny 0 y I = 1000*pin_gm*(seed2 - v(y))
