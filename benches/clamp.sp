@@ -17,11 +17,16 @@ Cload out 0 2p
 .control
 set num_threads=1
 set leak_worst = 0
+set fails = 0
 
 * the clamps are schematic devices of pf_tia, read directly
 foreach drive -0.3u 0.3u
   alter iin dc = $drive
   op
+  if v(bgood) < 0.5*v(vdd)
+    echo "operating point: bgood is below vdd/2, so the bias is not good"
+    set fails = 1
+  end
   let swing_mv = 1000*(v(out) - v(sum))
   let ih = @m.xtia.xmclh.msky130_fd_pr__nfet_01v8_lvt[id]
   let il = @m.xtia.xmcll.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -32,7 +37,11 @@ foreach drive -0.3u 0.3u
   end
 end
 
-let clamp_leak_na = $leak_worst
-print clamp_leak_na
+if $fails = 0
+  let clamp_leak_na = $leak_worst
+  print clamp_leak_na
+else
+  echo "operating point check failed, no figures"
+end
 .endc
 .end

@@ -10,7 +10,8 @@ Vpd pdsrc 0 PWL(0 {vdd} {trel} {vdd} {trel+edge} 0)
 Rpd pdsrc pd 1k
 
 * IREF follows PD with 1 us edges
-Iref 0 iref PWL(0 0 {trel} 0 {trel+1u} 10u)
+.param iref_amp=10u
+Iref 0 iref PWL(0 0 {trel} 0 {trel+1u} {iref_amp})
 Rref iref 0 10meg
 
 * clock 256 kHz behind 1 kOhm with 5 ns edges, at the phase that delays wake most

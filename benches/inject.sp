@@ -31,8 +31,16 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-save i(vis) v(out) v(vref)
+save i(vis) v(out) v(vref) v(xfe.bgood) v(vdd)
 tran 5n 136u 0 20n
+
+* bias good over both windows and their holds
+let bias_low = (v(xfe.bgood) lt 0.5*v(vdd)) * (time ge 20u) * (time le 135.8u)
+if vecmax(bias_low) > 0
+  let bias_low_us = 1e6*vecmin(bias_low*time + (1 - bias_low))
+  echo "bias not good: bgood is below vdd/2 at $&bias_low_us us, inside the windows and holds measured from 20 to 135.8 us; no figures"
+  quit 1
+end
 let is = i(vis)
 let out_off = v(out) - v(vref)
 

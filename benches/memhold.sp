@@ -89,6 +89,10 @@ foreach light 0 20e-6
     echo "operating point: held current more than 1% of 20 uA off its target"
     set fails = 1
   end
+  if v(xfe.bgood) < 0.5*v(vdd)
+    echo "operating point: bgood is below vdd/2, so the bias is not good"
+    set fails = 1
+  end
 
   * voltage injection
   alter v.xprobe.vi acmag = 1

@@ -25,7 +25,7 @@ Cload out 0 2p
 .param servo_on=1
 Xservo held out vref hold_servo gservo={servo_gm*servo_on}
 Xfollow y a held follow_servo
-Xreset heldb vref reset_servo
+Xreset heldb vref reset_servo gservo={1e-9 - pin_gm}
 
 * lone copies of the R_f segments, to read their values for the missing xhigh body noise
 Vrx rx 0 0.1
@@ -47,14 +47,20 @@ Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 * only outside -0.4 to 2.2 V, so it leaves the true point and the ac alone
 Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
 
-* pins for the op only, with the servo off: held (against VREF, as C_H holds
-* it) and Y are drawn by 1 uS to the values that the ramped transient found.
-* The servos make DC loops of very high gain through both floating nodes, and
-* from the bare seeds Newton's method leaves for the false point. At 4 kHz the
-* pins are small against C_H and C_SH
+* pins for the op and the noise runs, with the servo off: held (against VREF,
+* as C_H holds it), heldb and Y are drawn by 1 uS to the values that the ramped
+* transient found. The servos make DC loops of very high gain through the
+* floating nodes, and from the bare seeds Newton's method leaves for the false
+* point. 1 uS would be 40 times C_H's admittance at 4 kHz and move the noise by
+* about 5%, so each pin reaches its node through 100 MH, a short at DC and
+* 2.5 TOhm at 4 kHz. The reset servo on heldb hands over to its pin at the op
 .param pin_gm=0
-Bpinheld 0 held I = 1000*pin_gm*(seed18 - seed8 - v(held) + v(vref))
-Bpiny 0 y I = 1000*pin_gm*(seed2 - v(y))
+Lpinheld held heldpin 100meg
+Bpinheld 0 heldpin I = 1000*pin_gm*(seed18 - seed8 - v(heldpin) + v(vref))
+Lpinheldb heldb heldbpin 100meg
+Bpinheldb 0 heldbpin I = 1000*pin_gm*(seed19 - v(heldbpin))
+Lpiny y ypin 100meg
+Bpiny 0 ypin I = 1000*pin_gm*(seed2 - v(ypin))
 
 .control
 set num_threads=1
@@ -83,6 +89,10 @@ if abs(vout_err_mv) > 5
 end
 if abs(is_err_ua) > 0.2
   echo "operating point: held current more than 1% of 20 uA off its target"
+  quit 1
+end
+if v(xfe.bgood) < 0.5*v(vdd)
+  echo "operating point: bgood is below vdd/2, so the bias is not good"
   quit 1
 end
 

@@ -16,8 +16,8 @@ Iref 0 iref PWL(0 0 {trel} 0 {trel+1u} 10u)
 Rref iref 0 10meg
 
 * sequencer and analog top
-Xseq vdd 0 clk pd bgood sample emit ready pf_seq_a
-Xtop vdd 0 iref pd sample p out vref y bgood photofront
+Xseq vdd 0 clk pd bgood bsettled sample emit ready settle_phase pf_seq_a
+Xtop vdd 0 iref pd sample p out vref y bgood bsettled settle_phase photofront
 Cload out 0 2p
 
 * ambient light in uA as the voltage of node level
@@ -44,11 +44,11 @@ Xrh rh 0 0 sky130_fd_pr__res_high_po w=0.69 l=109.3
 
 .control
 set num_threads=1
-save v(out) v(vref) v(xtop.sum) v(sample) v(emit) v(level) i(vrx) i(vrh)
+save v(out) v(vref) v(xtop.sum) v(sample) v(emit) v(level) v(bgood) i(vrx) i(vrh)
 tran 50n 5.02m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat v(out) v(vref) v(xtop.sum) v(sample) v(emit) v(level)
+wrdata pattern.dat v(out) v(vref) v(xtop.sum) v(sample) v(emit) v(level) v(bgood)
 
 meas tran rx_current avg i(vrx) from=1m to=5m
 meas tran rh_current avg i(vrh) from=1m to=5m

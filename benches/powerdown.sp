@@ -11,7 +11,7 @@ Rsample samplesrc sample 1k
 Iref 0 iref DC 0
 Rref iref 0 10meg
 
-Xtop vdd 0 iref pd sample p out vref y bgood photofront
+Xtop vdd 0 iref pd sample p out vref y bgood bsettled 0 photofront
 Xpd p 0 photodiode idc=20u
 Cload out 0 2p
 

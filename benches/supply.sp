@@ -29,11 +29,11 @@ Rref iref 0 10meg
 
 .control
 set num_threads=1
-save v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) v(vdd) i(vvdd) i(vrx) i(vrh)
+save v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) v(vdd) v(bgood) i(vvdd) i(vrx) i(vrh)
 tran 50n 1.07m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) v(vdd) i(vvdd)
+wrdata supply.dat v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) v(vdd) v(bgood) i(vvdd)
 
 meas tran rx_current avg i(vrx) from=0.5m to=1m
 meas tran rh_current avg i(vrh) from=0.5m to=1m

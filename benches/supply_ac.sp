@@ -75,6 +75,10 @@ if abs(is_err_ua) > 0.2
   echo "operating point: held current more than 1% of 20 uA off its target"
   quit 1
 end
+if v(xfe.bgood) < 0.5*v(vdd)
+  echo "operating point: bgood is below vdd/2, so the bias is not good"
+  quit 1
+end
 
 * transimpedance, then OUT for 1 V on vdd
 alter ilight acmag = 1

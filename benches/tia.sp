@@ -122,6 +122,10 @@ foreach light 0 20e-6
     echo "operating point: held current more than 1% of 20 uA off its target"
     set fails = 1
   end
+  if v(xfe.bgood) < 0.5*v(vdd)
+    echo "operating point: bgood is below vdd/2, so the bias is not good"
+    set fails = 1
+  end
 
   * headroom of tails, mirrors and OTA outputs at the 20 uA point
   if $light > 1e-5
@@ -258,6 +262,10 @@ let is_err_ua = 1e6*(i(vis) - 20e-6)
 print is_err_ua
 if abs(is_err_ua) > 0.2
   echo "operating point: sampled current more than 1% of 20 uA off its target"
+  set fails = 1
+end
+if v(xfe.bgood) < 0.5*v(vdd)
+  echo "operating point: bgood is below vdd/2, so the bias is not good"
   set fails = 1
 end
 alter ilight acmag = 0

@@ -594,3 +594,159 @@ them bring it to 1.6 fF. U1's NMOS mirrors drawn with 1 um fingers sent
 memhold and memloop to a false operating point at ss under signoff's
 simulator settings, and 2 um fingers with the diode in the middle converge at
 every corner.
+
+Settle bench measuring the clamp at tt with low passives
+---------------------------------------------------------
+
+At tt with res and cap low the settle bench's fourth case ended its window
+with the held current at -1.76 uA, and the pending list read it as a settling
+miss. With bgood written out, the old detector's bgood oscillated with a
+period of 1.09 us in the forced window and again from 120 us to the end, in
+the fourth window, because its trip sat next to the applied IREF (R45). The
+bench had measured the light flowing through the P clamp. Every bench that
+measures a window or a hold now fails unless bgood is high over what it
+measures (``require_bias`` in ``benches/measure/frontend.py`` for the
+scripts, the same check in the decks of settle and inject, and at the
+operating point of every hold bench), and
+``tests/test_bench_checks.py`` runs the settle bench at tt with no IREF and
+expects no figure. With the reworked detector that crossing wakes and all
+four cases settle (1.88 us).
+
+Falling window slowest at ff
+----------------------------
+
+With 40 mismatch seeds at ff the falling window settles in 3.27 to 3.82 us,
+against 2.35 us at ss, where row 4 is set (``signoff sim
+signoff/photofront.toml inject --corner ff --samples 40``). The waveforms of
+the slowest and the fastest seed and of a run without mismatch show A slewing
+for about 0.45 us, which takes the held current from 20 to under 2 uA, and
+then an exponential tail with a time constant of 0.60 to 0.73 us. That tail is
+U3's Gm near zero current. At ff (85 C, res low) U3 balances 31 mV above
+VREF, sinks at most 3.0 uA (14.0 uA at tt, 29.0 uA at ss) and has 30 uS of Gm
+at zero current, against 116 uS at tt and 129 uS at ss (``u3sweep``), so the
+loop's own time constant, about 21 pF over Gm, sets the falling window. The
+seeds fall in the order of Gm at the zero. VREF also dips 22 mV as the window
+opens, because A's swing reaches it through C_H, and a bench copy with VREF
+held stiff settles 0.7 us sooner. U1's slew and T1's on-resistance are not
+the cause. The remedy belongs to U3's sink path at ff and has not been made,
+so the run stays in ``make crossings``.
+
+Pins of the noise bench in .noise
+---------------------------------
+
+The noise bench pins ``held`` and Y by 1 uS for its operating point, and the
+pins stayed on in ``.noise``. 1 uS is 40 times the admittance of C_H at
+4 kHz, so the pin was a shunt on the hold node, and the reset servo (1 nS on
+``heldb``) added 4% of C_HB's admittance. The pins now reach their nodes
+through 100 MH, a short at DC and 2.5 TOhm at 4 kHz, and the reset servo
+hands over to a pin of the same kind at the operating point. The figure at tt
+rose from 11.2 to 11.8 pA/rtHz (``signoff sim signoff/photofront.toml noise
+--corner tt``), as the review found with a 1 nS pin. With the reworked
+bias-good detector, whose VREF is 2% higher, it is 11.6 pA/rtHz. The inductors resonate
+with C_H near 16 Hz, below the 100 Hz where the density plot begins.
+
+Noise frozen on the hold capacitors
+-----------------------------------
+
+Each window ends with whatever noise sits on ``held`` and ``heldb`` when T3
+and T4 open, and U3 then holds it as a step of held current for the whole
+period. The ``sampled`` bench integrates the noise of ``held`` minus
+``heldb`` while sampling from 1 kHz to 10 GHz and multiplies it by U3's Gm,
+which it takes from the loop's own answer to the light at 100 Hz. The plan
+estimated 6 to 9 nA rms from kT/C and U1's loop noise. The bench gives 0.51
+mV rms at tt, hence 48 nA rms (39 nA at ss, 42 nA at ff), because most of it
+is U1's noise between 1 and 10 MHz, around the memory loop's crossover, where
+the loop no longer suppresses it and T3's pole is still far above. U1's
+NMOS mirror diodes give about half. kT/C of the two 1 pF plates alone is under
+0.1 mV. The held sequence has the density 2 sigma^2 Ts sinc^2(f Ts), which
+vanishes at multiples of 1 kHz, so over 10 Hz at 4 kHz it averages 1.3 to
+1.6 pA/rtHz, but 500 Hz away from a multiple it is 124 to 151 pA/rtHz. The
+datasheet states both. A narrower loop bandwidth at the end of the window, or
+quieter mirrors in U1, would cut it, and neither has been tried.
+
+Bias-good detector with its own resistor
+----------------------------------------
+
+The earlier detector compared IREF times R_G (res_high_po, stacked on the VREF
+resistor) with the gate voltage of a small NMOS. Its trip went as R^-1.16,
+XMBGP's fixed pull-up added 3.4% from 1.62 to 1.98 V, and with IREF at 10 uA
+behind 10 MOhm six of the 36 combinations of process, passives, temperature
+and supply never woke or woke late. Between ss with high passives (a locked
+corner, at least 70%) and ss with low passives only the resistor differs, and
+res_high_po's sheet spans 370/277 = 1.336, so even an exact 1/R trip left no
+room. res_generic_nd spans 132/108 = 1.222.
+
+bgood now compares IREF times 94 kOhm of res_generic_nd with the threshold
+step between a regular and an lvt NMOS, about 0.16 V. A 5 uA PMOS diode (XMVD,
+4 um long) feeds three legs: 2.5 uA into the resistor on top of an lvt diode
+(XMBGL), 1 uA as the pull-up of the regular detector XMBGD, and a switched
+hysteresis leg (XMBGH) that adds 3.0 to 3.7% to the resistor's current once
+bgood is high. Both NMOS sit in weak to moderate inversion and scale together,
+so the step hardly moves with IREF, process or temperature, and the trip goes
+as R^-1.05 of the n-diffusion. The lvt diode runs at a quarter of the
+detector's current density, which gives the step a small positive tempco, so
+the cold, high-resistance locked corner (ss) stays the lowest trip. R_G is
+gone, XMVO drives VREF directly (VREF rose 1 to 2.5%), and the clamps' kick on
+VREF no longer reaches the detector's gate. XMBGP, which carried 0.4 to
+1.3 uA and was no weak keeper, is gone. A reference-present flag (noref, an
+NMOS on the IREF diode against four 0.42/15 PMOS in series) holds bgood low
+while IREF is absent, where det would float.
+
+The figure of merit is the highest rising trip of the 36 combinations over
+the lowest trip of the locked corners, against 93/72 = 1.29 that both rows
+leave. Attempts, numbered after the three above:
+
+4. An NMOS diode at an IREF-proportional current against IREF times
+   res_generic_nd, with an ideal comparator, gave at best 1.30. The diode's
+   Vgs rises with the current at which the resistor trips, which amplifies the
+   resistor's spread, and in weak inversion its negative tempco puts ff at
+   85 C far below ff at -40 C.
+5. A self-biased current with Vgs = I R_nd compared with IREF gave 1.296, for
+   the same reason.
+6. The threshold step between nfet_01v8 and nfet_01v8_lvt with an ideal
+   comparator gave 1.23 to 1.25, best with the lvt device at the lower current
+   density. Kept.
+7. As a transistor circuit with 8 um PMOS legs it gave 1.234 to 1.256, but the
+   trip fell 3.1% from 1.62 to 1.98 V through the legs' channel-length
+   modulation. 4 um legs gave 1.5%. A self-cascode of every leg gave no better
+   figure and took headroom from XMVN. A 1 um wide resistor spread the trips
+   5% more than a 2 um one, because the active CD of ss and ff moves it.
+8. In the flow with 5 uA in the resistor the trips were ss 72.6%, tt 74.8%,
+   ff 78.9%, highest 89.7% (ss, low passives, -40 C, 1.62 V).
+9. 2.5 uA in a resistor of twice the length, to save supply current, moved the
+   trips by under 0.1 point.
+10. Mismatch at the worst combination with 12 seeds: 1.49 points sigma. Twice
+    the PMOS mirror's width (same ratios) gave 1.25, and larger NMOS 1.10 but
+    moved the trip by 8 points, so only the PMOS mirror was widened.
+11. The hysteresis leg was sized by simulation (2.6/8 to 4.4/8), because
+    narrow PMOS legs carry more than their width ratio.
+12. XMBGC, a 2/8 NMOS gate on det, was added after the power-up glitch
+    below. This is the final design.
+
+With it the 36 combinations trip at 63.9 to 89.9% rising, with 3.3 to 4.8
+points of hysteresis, and the locked corners at 72.7 (ss), 75.0 (tt) and
+79.1% (ff), with bias_good_margin at most 87.6% (ff, -40 C). With 12 mismatch
+seeds the worst combination trips at 88.6 to 93.4% (sigma 1.2 points). Every
+combination wakes with IREF at 10 and at 9.5 uA, with a single rise of bgood,
+in at most 23.0 us (``signoff sim benches/crossings/combinations.toml bias``
+and ``frontend --at iref_amp=9.5u`` at each combination). The detector now
+rises 1.3 to 2 us after the end of IREF's 1 us edge, so the wake at tt grew
+from 21.4 to 22.2 us. It draws 2.1 to 3.4 uA more than before.
+
+Failures met on the way:
+
+- With ``ngbehavior=hsa``, which signoff sets, a DC sweep solves each point
+  afresh, so the rising and the falling sweep found the same crossing, the
+  lower edge of the hysteresis (66.6% at tt and no hysteresis, where a
+  transient finds 70.7% and 4.4 points). The bias bench now ramps IREF from 2
+  to 12 uA over 1 ms and back in a transient. The ramp reads the rising trip
+  about 0.25 points high.
+- Exploration decks run without the flow's start-up lines gave resistors 5%
+  low and trips 4 to 6 points high. They were used to rank variants only.
+- The first hysteresis switch sat between its leg and vdet, with its source
+  near 0.8 V, and was barely on. It now sits at vdd.
+- One 0.42/15 PMOS with its gate at vss as noref's pull-up kept noref high at
+  full IREF. Four in series (0.1 to 0.3 uA) fixed it.
+- When PD lets go, pbias falls by about 1 V and the pull-up's gate-drain
+  charge dragged det to 0.76 V at ff, -40 C, 1.62 V, so bgood pulsed high once
+  for 30 ns. XMBGC holds det above 1.5 V.

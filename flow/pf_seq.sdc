@@ -14,11 +14,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set outside [at_mean_arrival clk]
-set async_inputs [get_ports {pd bias_ok}]
+set async_inputs [get_ports {pd bias_ok bias_settled}]
 
 # Asynchronous inputs
-# PD and BIAS_OK can move at any phase of the clock and only the synchroniser
-# samples them, so no input delay relative to clk describes them. They get the
+# PD, BIAS_OK and BIAS_SETTLED can move at any phase of the clock and only the
+# synchronisers sample them, so no input delay relative to clk describes them. They get the
 # bare clock only so that the timer starts paths there. We cut their hold and
 # removal checks and bound the delay from the pin to every flop, so the wires
 # stay short and every flop stays timed.

@@ -14,7 +14,7 @@ RECORD = "photofront.rec"
 ROW = 3.90625e-6 / 5
 
 PARAMETERS = ("vref_v0", "zt_ohm", "tia_pole_hz", "tau_mem_s", "is_error_a", "out_offset_v", "droop_a_per_s",
-              "bias_trip_a", "bias_delay_s")
+              "bias_trip_a", "bias_delay_s", "bset_delta")
 
 ECHO = re.compile(r"(photofront_model|tb_photofront): (\w+) = (\S+)")
 
@@ -53,7 +53,7 @@ def check_echo(output, expected):
 
 
 def simulate(out, parameters=None, idc=20e-6, tone=0.2e-6, tone_hz=4e3, gated=True, stop=1.1e-3,
-             iref_delay=0.0):
+             iref_delay=0.0, iref_ramp=1e-6):
     """Run one case in folder out and return the path of its record and the settings that it ran with."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -63,7 +63,7 @@ def simulate(out, parameters=None, idc=20e-6, tone=0.2e-6, tone_hz=4e3, gated=Tr
             raise SimulationError(f"unknown model parameter {name}")
         settings[name] = float(value)
     stimulus = {"idc_a": idc, "tone_a": tone, "tone_hz": tone_hz, "gated": 1 if gated else 0,
-                "stop_s": stop, "iref_delay_s": iref_delay}
+                "stop_s": stop, "iref_delay_s": iref_delay, "iref_ramp_s": iref_ramp}
     for name, value in {**settings, **stimulus}.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is {value}")
@@ -111,11 +111,12 @@ def main():
     parser.add_argument("--ungated", action="store_true", help="leave the tone on while EMIT is low")
     parser.add_argument("--stop", type=float, default=1.1e-3, help="stop time in s")
     parser.add_argument("--iref-delay", type=float, default=0.0, help="IREF delay after the release of PD in s")
+    parser.add_argument("--iref-ramp", type=float, default=1e-6, help="rise time of IREF's linear ramp in s")
     args = parser.parse_args()
 
     try:
         record, _ = simulate(args.out, dict(args.param), args.idc, args.tone, args.tone_hz, not args.ungated,
-                          args.stop, args.iref_delay)
+                          args.stop, args.iref_delay, args.iref_ramp)
     except SimulationError as error:
         print(f"simulate: {error}", file=sys.stderr)
         return 1

@@ -7,14 +7,13 @@ module tb_photofront;
     localparam real RowNs = ClockNs / 5.0;
     localparam real StimulusNs = 20.0;
     localparam real IrefA = 10e-6;
-    localparam real IrefRampNs = 1000.0;
     localparam real Pi = 3.14159265358979323846;
 
     logic clk, pd;
-    logic sample, emit, ready, bgood;
+    logic sample, emit, ready, bgood, bsettled;
     real iph_a, iref_a, out_v, vref_v;
 
-    real idc_a, tone_a, tone_hz, stop_s, release_s, iref_delay_s;
+    real idc_a, tone_a, tone_hz, stop_s, release_s, iref_delay_s, iref_ramp_s;
     integer gated;
     reg [8*1024-1:0] record_path;
     integer record;
@@ -29,6 +28,7 @@ module tb_photofront;
         .emit(emit),
         .ready(ready),
         .bgood(bgood),
+        .bsettled(bsettled),
         .out_v(out_v),
         .vref_v(vref_v)
     );
@@ -42,8 +42,8 @@ module tb_photofront;
         real start_ns;
         start_ns = (release_s + iref_delay_s) * 1e9;
         if (pd !== 1'b0 || time_ns <= start_ns) iref_at = 0.0;
-        else if (time_ns >= start_ns + IrefRampNs) iref_at = IrefA;
-        else iref_at = IrefA * (time_ns - start_ns) / IrefRampNs;
+        else if (time_ns >= start_ns + iref_ramp_s * 1e9) iref_at = IrefA;
+        else iref_at = IrefA * (time_ns - start_ns) / (iref_ramp_s * 1e9);
     endfunction
 
     // Settings
@@ -55,6 +55,7 @@ module tb_photofront;
         stop_s = 1.1e-3;
         release_s = 2.0 * ClockNs * 1e-9 + 20e-9;
         iref_delay_s = 0.0;
+        iref_ramp_s = 1e-6;
         record_path = "photofront.rec";
         void'($value$plusargs("idc_a=%g", idc_a));
         void'($value$plusargs("tone_a=%g", tone_a));
@@ -63,9 +64,10 @@ module tb_photofront;
         void'($value$plusargs("stop_s=%g", stop_s));
         void'($value$plusargs("release_s=%g", release_s));
         void'($value$plusargs("iref_delay_s=%g", iref_delay_s));
+        void'($value$plusargs("iref_ramp_s=%g", iref_ramp_s));
         void'($value$plusargs("record=%s", record_path));
-        if (stop_s <= release_s || tone_hz <= 0.0 || iref_delay_s < 0.0)
-            $fatal(1, "tb_photofront: stop_s must follow release_s, tone_hz be positive and iref_delay_s not negative");
+        if (stop_s <= release_s || tone_hz <= 0.0 || iref_delay_s < 0.0 || iref_ramp_s <= 0.0)
+            $fatal(1, "tb_photofront: stop_s must follow release_s, tone_hz and iref_ramp_s be positive and iref_delay_s not negative");
 
         $display("tb_photofront: idc_a = %.9e", idc_a);
         $display("tb_photofront: tone_a = %.9e", tone_a);
@@ -74,10 +76,11 @@ module tb_photofront;
         $display("tb_photofront: stop_s = %.9e", stop_s);
         $display("tb_photofront: release_s = %.9e", release_s);
         $display("tb_photofront: iref_delay_s = %.9e", iref_delay_s);
+        $display("tb_photofront: iref_ramp_s = %.9e", iref_ramp_s);
 
         record = $fopen(record_path, "w");
         if (record == 0) $fatal(1, "tb_photofront: cannot open the record %0s", record_path);
-        $fwrite(record, "time out vref sample emit ready tone pd bgood\n");
+        $fwrite(record, "time out vref sample emit ready tone pd bgood bsettled\n");
     end
 
     // Clock and power-down
@@ -120,8 +123,9 @@ module tb_photofront;
                 $finish;
             end
             #(row_ns - $realtime);
-            $fwrite(record, "%.9e %.9e %.9e %0d %0d %0d %.9e %0d %0d\n",
-                    $realtime * 1e-9, out_v, vref_v, sample, emit, ready, tone_at($realtime), pd, bgood);
+            $fwrite(record, "%.9e %.9e %.9e %0d %0d %0d %.9e %0d %0d %0d\n",
+                    $realtime * 1e-9, out_v, vref_v, sample, emit, ready, tone_at($realtime), pd, bgood,
+                    bsettled);
             row = row + 1;
         end
     end

@@ -39,3 +39,13 @@ def test_tia_without_servo_fails_its_operating_point():
     text = log.read_text()
     assert "operating point: OUT is off VREF by more than 5 mV" in text
     assert "operating point check failed, no figures" in text
+
+
+def test_settle_without_bias_gives_no_figures(tmp_path):
+    # With no IREF bgood never rises, and the light through the P clamp would
+    # otherwise read as a settled current.
+    output = run_bench("settle", "--at", "iref_amp=0", "--out", str(tmp_path))
+    for name in ("settle_us", "settle_hold_step_us", "p_overload_mv"):
+        assert not figures(output, name), output
+    log = next((tmp_path / "spec/settle").glob("tt_iref_amp*/run.log"))
+    assert "bias not good: bgood is below vdd/2 at 30 us, inside the windows and holds measured" in log.read_text()

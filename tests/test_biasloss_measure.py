@@ -114,3 +114,8 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     code, figures, errors = run_script(SCRIPT, tmp_path / "none.dat")
     assert code == 2 and figures == {} and "cannot read" in errors
+
+
+def test_bgood_lost_after_rewake_fails(tmp_path):
+    record = loss_record(bgood=[(2e-6, VDD), (LOST, 0.0), (BACK, VDD), (REWAKE + 100e-6, 0.0)])
+    assert_fails(tmp_path, record, "bias not good: .* inside the tone period after READY rises again")

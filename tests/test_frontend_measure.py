@@ -19,7 +19,7 @@ SCRIPT = ROOT / "benches" / "measure" / "frontend.py"
 CASES = ROOT / "tests" / "cases" / "frontend"
 
 COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(p)",
-           "i(vvdd)"]
+           "i(vvdd)", "v(bgood)"]
 REQUIRED = [name for name in COLUMNS if name != "v(sample)"]
 
 VDD = 1.8
@@ -31,6 +31,7 @@ WAKE = 27.5e-6
 HOLD_END = WAKE + 254 * CYCLE
 STOP = 1.06e-3
 PERIODS = 3
+BIAS = RELEASE[1] + 1.5e-6
 P_LOW_AT, P_HIGH_AT = 301.3e-6, 702.9e-6
 
 def time_grid(seed, breakpoints, spacing=(0.1e-6, 2.5e-6)):
@@ -66,10 +67,12 @@ def frontend_record(
     ready_edges=((WAKE, VDD),),
     emit_edges=((WAKE, VDD), (HOLD_END, 0.0), (HOLD_END + 3 * CYCLE, VDD)),
     pd_falls=True,
+    bgood_edges=((BIAS, VDD),),
     spacing=(0.1e-6, 2.5e-6),
 ):
     boundaries = [WAKE + k * PERIOD for k in range(PERIODS + 1)]
     breakpoints = list(RELEASE) + boundaries + [HOLD_END, HOLD_END + 3 * CYCLE]
+    breakpoints += [edge for edge, _ in bgood_edges]
     breakpoints += [edge for edge, _ in profile]
     breakpoints += [edge for edge, _ in ready_edges] + [edge for edge, _ in emit_edges]
     time, after = time_grid(seed, sorted(set(breakpoints)), spacing)
@@ -80,6 +83,7 @@ def frontend_record(
     sample = steps(time, after, VDD, [(WAKE - CYCLE, 0.0), (HOLD_END + CYCLE, VDD), (HOLD_END + 3 * CYCLE, 0.0)])
     ready = steps(time, after, 0.0, ready_edges)
     emit = steps(time, after, 0.0, emit_edges)
+    bgood = steps(time, after, 0.0, bgood_edges)
 
     # Output, with other content around the hold to show leaks
     vref = 0.9 + 5e-3 * np.sin(2 * math.pi * 700 * time)
@@ -99,14 +103,14 @@ def frontend_record(
     p[np.argmin(np.abs(time - P_LOW_AT))] = -0.12
     p[np.argmin(np.abs(time - P_HIGH_AT))] = 1.85
 
-    values = [time, out, vref, summing, ready, sample, emit, pd, p, -current]
+    values = [time, out, vref, summing, ready, sample, emit, pd, p, -current, bgood]
     return dict(zip(COLUMNS, values))
 
 
 def ramp_record(seed):
     # Nothing is placed on the period boundaries, so every period end falls
     # inside a step of 10 to 25 us.
-    time, after = time_grid(seed, [*RELEASE, WAKE, HOLD_END], spacing=(10e-6, 25e-6))
+    time, after = time_grid(seed, [*RELEASE, BIAS, WAKE, HOLD_END], spacing=(10e-6, 25e-6))
     values = [
         time,
         0.9 + 1e-3 + 40.0 * (time - WAKE),
@@ -118,6 +122,7 @@ def ramp_record(seed):
         np.interp(time, [0.0, RELEASE[0], RELEASE[1], STOP], [VDD, VDD, 0.0, 0.0]),
         np.full(time.shape, 0.6),
         -(100e-6 + 0.05 * (time - WAKE)),
+        steps(time, after, 0.0, [(BIAS, VDD)]),
     ]
     return dict(zip(COLUMNS, values))
 
@@ -440,10 +445,10 @@ def test_garbled_field_fails(tmp_path, record, field, reason):
 
 
 @pytest.mark.parametrize("change, reason", [
-    pytest.param(lambda line: line.rsplit(None, 1)[0], "short row, 9 of 10", id="short"),
-    pytest.param(lambda line: line + " 1.0", "11 fields", id="long"),
-    pytest.param(lambda line: "", "short row, 0 of 10", id="blank"),
-    pytest.param(lambda line: line.replace("e-", "e -", 1), "11 fields", id="split-exponent"),
+    pytest.param(lambda line: line.rsplit(None, 1)[0], "short row, 10 of 11", id="short"),
+    pytest.param(lambda line: line + " 1.0", "12 fields", id="long"),
+    pytest.param(lambda line: "", "short row, 0 of 11", id="blank"),
+    pytest.param(lambda line: line.replace("e-", "e -", 1), "12 fields", id="split-exponent"),
 ])
 def test_garbled_line_fails(tmp_path, record, change, reason):
     path = write_record(tmp_path / "frontend.dat", record)
@@ -490,8 +495,6 @@ def test_missing_file_fails(tmp_path):
 
 # bgood and the clock phase
 
-BIAS = RELEASE[1] + 1.5e-6
-
 
 def with_bias(record, bias=BIAS, first_edge=None, clock=True):
     """Adds bgood rising at bias and a clock whose first rise after it comes at first_edge."""
@@ -513,7 +516,7 @@ def with_bias(record, bias=BIAS, first_edge=None, clock=True):
 
 
 def bias_columns(clock=True):
-    return COLUMNS + ["v(bgood)"] + (["v(clk)"] if clock else [])
+    return COLUMNS + (["v(clk)"] if clock else [])
 
 
 def test_bias_timing(tmp_path, record):
@@ -525,9 +528,9 @@ def test_bias_timing(tmp_path, record):
     assert figures["clock_after_bias_us"] == pytest.approx((CYCLE - 20e-9) * 1e6, abs=0.01)
 
 
-def test_bias_columns_are_optional(tmp_path, record):
+def test_clock_column_is_optional(tmp_path, record):
     figures = measure_ok(write_record(tmp_path / "frontend.dat", record))
-    assert "bias_good_us" not in figures
+    assert figures["bias_good_us"] == pytest.approx((BIAS - RELEASE[0] - 0.05e-6) * 1e6, abs=0.01)
     path = write_record(tmp_path / "bgood.dat", with_bias(record, clock=False), bias_columns(clock=False))
     figures = measure_ok(path)
     assert "ready_after_bias_us" in figures and "clock_after_bias_us" not in figures
@@ -545,8 +548,15 @@ def test_worst_phase_needs_bias_columns(tmp_path, record):
     assert_fails(path, "worst-phase wake needs", "--worst-phase")
 
 
+def test_bgood_high_from_the_start_fails(tmp_path, record):
+    early = with_bias(record)
+    early["v(bgood)"] = np.full(early["time"].shape, VDD)
+    path = write_record(tmp_path / "frontend.dat", early, bias_columns())
+    assert_fails(path, "bgood does not rise between PD release and READY")
+
+
 def test_bgood_after_ready_fails(tmp_path, record):
     late = with_bias(record)
     late["v(bgood)"] = np.where(late["time"] > WAKE + 2e-6, VDD, 0.0)
     path = write_record(tmp_path / "frontend.dat", late, bias_columns())
-    assert_fails(path, "bgood does not rise between PD release and READY")
+    assert_fails(path, "bias not good: bgood is at 0 V at 27.5 us, inside the first hold")

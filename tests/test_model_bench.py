@@ -99,3 +99,13 @@ def test_bias_trip_on_the_ramp_and_after_it(bgood_s, trip, delay):
 def test_bgood_before_release_fails():
     with pytest.raises(bench.BenchError, match="not after it"):
         bench.bias_trip(-1e-7)
+
+
+@pytest.mark.parametrize("bgood_v, passes", [(1.2, True), (0.9, False), (0.1, False)])
+def test_block_runs_need_the_bias(bgood_v, passes):
+    values = {"bgood_min_v": bgood_v}
+    if passes:
+        bench.require_bias(values, VDD, "memory.sp", "over the hold")
+    else:
+        with pytest.raises(bench.BenchError, match="memory.sp: bias not good"):
+            bench.require_bias(values, VDD, "memory.sp", "over the hold")

@@ -14,7 +14,7 @@ from script_runner import run_script
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "pattern.py"
 
-COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(sample)", "v(emit)", "v(level)"]
+COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(sample)", "v(emit)", "v(level)", "v(bgood)"]
 
 VDD = 1.8
 TONE_HZ = 4000.0
@@ -91,7 +91,8 @@ def pattern_record(
     out = vref + offset + tone
     summing = vref + input_mv * 1e-3
 
-    return dict(zip(COLUMNS, [time, out, vref, summing, sample, emit, level]))
+    bgood = np.full(time.shape, VDD)
+    return dict(zip(COLUMNS, [time, out, vref, summing, sample, emit, level, bgood]))
 
 
 def write_record(path, record, columns=COLUMNS):
@@ -231,7 +232,7 @@ def test_short_row_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[300] = lines[300].rsplit(None, 1)[0]
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(path, "line 301: short row, 6 of 7")
+    assert_fails(path, "line 301: short row, 7 of 8")
 
 
 def test_empty_file_fails(tmp_path):
@@ -248,3 +249,10 @@ def test_missing_corner_variable_fails(tmp_path, monkeypatch):
     path = write_record(tmp_path / "pattern.dat", pattern_record())
     monkeypatch.delenv("SIGNOFF_RES")
     assert_fails(path, "SIGNOFF_RES")
+
+
+def test_bgood_low_in_a_later_hold_fails(tmp_path):
+    record = pattern_record()
+    rise, fall = hold_edges(3)
+    record["v(bgood)"] = np.where((record["time"] > rise + 100e-6) & (record["time"] < rise + 110e-6), 0.0, VDD)
+    assert_fails(write_record(tmp_path / "pattern.dat", record), "bias not good: .* inside hold 3")

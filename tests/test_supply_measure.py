@@ -14,7 +14,8 @@ from script_runner import run_script
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure" / "supply.py"
 
-COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(vdd)"]
+COLUMNS = ["time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(sample)", "v(emit)", "v(pd)", "v(vdd)",
+           "v(bgood)"]
 
 VDD = 1.8
 RIPPLE_HZ = 4000.0
@@ -64,7 +65,9 @@ def supply_record(seed=1, out_mv=5.0, vref_mv=0.0, input_mv=0.0, drift_mv=0.0, v
     summing = vref + input_mv * 1e-3 * np.sin(2 * math.pi * RIPPLE_HZ * (time - WAKE) + phase)
     supply = VDD + vdd_mv * 1e-3 * ripple
 
-    values = [time, out, vref, summing, ready, sample, emit, pd, supply]
+    bgood = steps(time, after, 0.0, [(RELEASE[1] + 1.5e-6, VDD)])
+
+    values = [time, out, vref, summing, ready, sample, emit, pd, supply, bgood]
     return dict(zip(COLUMNS, values))
 
 
@@ -197,3 +200,9 @@ def test_missing_resistor_copies(tmp_path):
     code, figures, errors = run_script(SCRIPT, path, "--log", log)
     assert code == 2 and figures == {}
     assert "prints no rf_high_sim_ohm" in errors
+
+
+def test_bgood_low_in_the_hold_fails(tmp_path):
+    record = supply_record()
+    record["v(bgood)"] = np.where(record["time"] > 500e-6, 0.0, VDD)
+    assert_fails(write_record(tmp_path / "supply.dat", record, COLUMNS), "bias not good: .* inside the periods")

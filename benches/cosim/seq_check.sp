@@ -17,7 +17,7 @@ rpd pd_source pd 1k
 vbias bias_source 0 pwl(0 0 {t_bias} 0 {t_bias + 5n} {vdd})
 rbias bias_source bias_ok 1k
 
-xseq vdd 0 clk pd bias_ok sample emit ready pf_seq_a
+xseq vdd 0 clk pd bias_ok bias_ok sample emit ready settle_phase pf_seq_a
 csample sample 0 50f
 cemit emit 0 50f
 cready ready 0 50f

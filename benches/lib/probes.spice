@@ -13,9 +13,10 @@ Vi r l DC 0 AC 0
 Ii 0 r DC 0 AC 0
 .ends tian_probe
 
-* hold servo: 0.5 nS from OUT - VREF into held. With C_H of 4 pF and a loop gain
-* Gm R_f near 10 the corner is about 200 Hz, and at 4 kHz the loop changes OUT by
-* about 0.1%. A weaker servo loses to the junctions' gmin on held and leaves OUT
+* hold servo: 0.5 nS from OUT - VREF into held, for the ramped transients of the
+* hold benches, which switch it off for their op, ac and noise runs and pin held
+* instead. With C_H of 1 pF and a loop gain Gm R_f near 10 its corner is near
+* 800 Hz. A weaker servo loses to the junctions' gmin on held and leaves OUT
 * several mV off VREF. held up raises the held current, which lowers OUT, so the
 * servo feeds held while OUT is above VREF
 .subckt hold_servo held out vref gservo=5e-10

@@ -14,7 +14,8 @@ Vsample samplesrc 0 PWL(0 {vdd} 14u {vdd} {14u+edge} 0
 + 120u 0 {120u+edge} {vdd} {120u+tw} {vdd} {120u+tw+edge} 0)
 Rsample samplesrc sample 1k
 * IREF follows PD with 1 us edges
-Iref 0 iref PWL(0 0 2u 0 3u 10u)
+.param iref_amp=10u
+Iref 0 iref PWL(0 0 2u 0 3u {iref_amp})
 Rref iref 0 10meg
 
 * circuit: the top's blocks with Is sensed
@@ -33,8 +34,17 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-save i(vis) v(p) v(vref)
+save i(vis) v(p) v(vref) v(xfe.bgood) v(vdd)
 tran 5n 130u 0 20n
+
+* bias good over every window and hold that is measured
+let bias_low = (v(xfe.bgood) lt 0.5*v(vdd)) * (time ge 30u) * (time le 127.79u)
+if vecmax(bias_low) > 0
+  let bias_low_us = 1e6*vecmin(bias_low*time + (1 - bias_low))
+  echo "bias not good: bgood is below vdd/2 at $&bias_low_us us, inside the windows and holds measured from 30 to 127.79 us; no figures"
+  quit 1
+end
+
 let is = i(vis)
 meas tran p_min_v min v(p) from=10u to=130u
 meas tran p_max_v max v(p) from=10u to=130u

@@ -1,8 +1,8 @@
 * whole circuit for the wake benches: sequencer, analog top, photodiode with the gated tone
 
 * sequencer and analog top
-Xseq vdd 0 clk pd bgood sample emit ready pf_seq_a
-Xtop vdd 0 iref pd sample p out vref y bgood photofront
+Xseq vdd 0 clk pd bgood bsettled sample emit ready settle_phase pf_seq_a
+Xtop vdd 0 iref pd sample p out vref y bgood bsettled settle_phase photofront
 Cload out 0 2p
 
 * photodiode with 20 uA of ambient light and the 0.2 uA zero-mean tone gated by EMIT

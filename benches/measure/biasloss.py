@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from frontend import MeasureError, check_finite, crossings, mean, positive, print_figures, read_record
+from frontend import MeasureError, check_finite, crossings, mean, positive, print_figures, read_record, require_bias
 
 COLUMNS = ("time", "v(out)", "v(vref)", "v(ready)", "v(sample)", "v(emit)", "v(p)", "v(bgood)")
 
@@ -41,6 +41,7 @@ def measure(record, vdd, tone_hz):
     stop = rewake + 1 / tone_hz
     if stop > time[-1]:
         raise MeasureError(f"the record ends at {time[-1] * 1e6:.6g} us, before a whole tone period after READY")
+    require_bias(record, rewake, stop, level, "the tone period after READY rises again")
     offset = mean(time, record["v(out)"] - record["v(vref)"], rewake, stop)
 
     figures = [

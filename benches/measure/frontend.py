@@ -10,8 +10,9 @@ import numpy as np
 
 from feedback import ModelError, correction_from_run
 
-COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)")
+COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(emit)", "v(pd)", "v(p)", "i(vvdd)", "v(bgood)")
 BIAS_COLUMNS = ("v(bgood)", "v(clk)")
+CLOCK_COLUMNS = ("v(clk)",)
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_FIELD = re.compile(NUMBER)
 NUMBER_ROW = re.compile(rf"\s*{NUMBER}(?:\s+{NUMBER})*\s*")
@@ -34,7 +35,7 @@ def diagnose_row(line_number, fields, names):
     raise MeasureError(f"line {line_number}: cannot parse the row")
 
 
-def read_record(path, columns=COLUMNS, optional=BIAS_COLUMNS):
+def read_record(path, columns=COLUMNS, optional=CLOCK_COLUMNS):
     try:
         with open(path, encoding="ascii") as handle:
             text = handle.read()
@@ -107,6 +108,27 @@ def crossings(time, signal, level, rising):
     start, stop = time[index], time[index + 1]
     before, after = signal[index], signal[index + 1]
     return start + (level - before) / (after - before) * (stop - start)
+
+
+# Bias over a measured interval
+
+def require_bias(record, start, stop, level, what):
+    """Fails unless bgood stays above level from start to stop, both ends included.
+
+    A figure taken while bgood is low can be the light flowing through the P
+    clamp, which looks like a settled current, so no figure is printed then.
+    """
+    if "v(bgood)" not in record:
+        raise MeasureError(f"the record has no v(bgood) column, so the bias over {what} cannot be checked")
+    time, bgood = record["time"], record["v(bgood)"]
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, bgood)], bgood[inside], [np.interp(stop, time, bgood)]])
+    low = np.flatnonzero(values <= level)
+    if low.size:
+        raise MeasureError(
+            f"bias not good: bgood is at {values[low[0]]:.4g} V at {times[low[0]] * 1e6:.6g} us, "
+            f"inside {what} from {start * 1e6:.6g} to {stop * 1e6:.6g} us, so no figures")
 
 
 # Integrals over the piecewise-linear record
@@ -212,12 +234,10 @@ def hold_figures(record, start, stop, frequency, ratio):
 # Figures
 
 def bias_figures(record, level, release, wake, clock_hz, worst_phase):
-    """Timing of bgood against PD's release, READY and the clock, where the record has them."""
+    """Timing of bgood against PD's release and READY, and against the clock where the record has it."""
     time = record["time"]
     if worst_phase and not all(name in record for name in BIAS_COLUMNS):
         raise MeasureError("the worst-phase wake needs columns " + " and ".join(BIAS_COLUMNS))
-    if "v(bgood)" not in record:
-        return []
 
     rises = crossings(time, record["v(bgood)"], level, rising=True)
     rises = rises[(rises > release) & (rises < wake)]
@@ -274,6 +294,7 @@ def measure(record, vdd, tone_hz, rf_true, rf_simulated, clock_hz=256e3, worst_p
     level = vdd / 2
     ratio = rf_true / rf_simulated
     release, wake, end = first_hold(record, level)
+    require_bias(record, wake, end, level, "the first hold")
 
     hold = hold_figures(record, wake, end, tone_hz, ratio)
     first, last = hold["forward"][0][0], hold["forward"][-1][1]

@@ -8,9 +8,9 @@ import numpy as np
 
 from feedback import ModelError, correction_from_run
 from frontend import (MeasureError, check_finite, crossings, hold_figures, positive, print_figures,
-                      read_record)
+                      read_record, require_bias)
 
-COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(sample)", "v(emit)", "v(level)")
+COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(sample)", "v(emit)", "v(level)", "v(bgood)")
 
 # v(level) carries the light in uA, 1 V per uA
 LEVEL_TOLERANCE_UA = 0.01
@@ -67,6 +67,7 @@ def measure(record, vdd, tone_hz, expected_holds, rf_true, rf_simulated):
                 raise MeasureError(f"the light does not step before hold {number}, it stays at {light:.6g} uA")
         previous = light
 
+        require_bias(record, start, stop, vdd / 2, f"hold {number}")
         hold = hold_figures(record, start, stop, tone_hz, ratio)
         figures += [(f"hold{number}_light_ua", light), (f"hold{number}_residual_mv", hold["residual"] * 1e3)]
         if number > 1:

@@ -9,9 +9,9 @@ import numpy as np
 
 from feedback import ModelError, correction_from_run
 from frontend import (MeasureError, check_finite, first_hold, mean, positive, print_figures, read_record,
-                      tone_component)
+                      require_bias, tone_component)
 
-COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(emit)", "v(pd)", "v(vdd)")
+COLUMNS = ("time", "v(out)", "v(vref)", "v(xtop.sum)", "v(ready)", "v(emit)", "v(pd)", "v(vdd)", "v(bgood)")
 
 
 def whole_count(start, stop, frequency):
@@ -51,6 +51,7 @@ def measure(record, vdd, ripple_hz, ripple_mv, calibration_hz, calibration_na, r
         raise MeasureError(
             f"the hold from {wake * 1e6:.6g} to {end * 1e6:.6g} us is shorter than one ripple period")
     stop = wake + count / ripple_hz
+    require_bias(record, wake, stop, vdd / 2, "the periods of the first hold")
 
     def phasor(values, frequency):
         return ripple_phasor(time, values, wake, stop, frequency)

@@ -72,7 +72,8 @@ let is_err_ua = 1e6*(i(vis) - 20e-6)
 let rf_xhigh_sim_ohm = abs(10m/i(vrx))
 let rf_high_sim_ohm = abs(10m/i(vrh))
 let vref_v = v(vref)
-print vout_err_mv is_err_ua rf_xhigh_sim_ohm rf_high_sim_ohm vref_v
+let bgood_min_v = v(xfe.bgood)
+print vout_err_mv is_err_ua rf_xhigh_sim_ohm rf_high_sim_ohm vref_v bgood_min_v
 
 * shares of OUT at 4 kHz: across the input (sum) and across R_f (out - sum)
 ac lin 1 4k 4k

@@ -55,6 +55,11 @@ let err = abs(is - is_final)
 meas tran t_10 when err=100n cross=last from=64u to=71.79u
 meas tran t_1 when err=10n cross=last from=64u to=71.79u
 let tau_mem_s = (t_1 - t_10)/ln(10)
+
+* least bgood over the hold and the window that are measured
+let inside = (time ge 20u) * (time le 71.79u)
+let bgood_min_v = vecmin(v(xfe.bgood)*inside + @vvdd[dc]*(1 - inside))
+print bgood_min_v
 print bgood_after_release_s is_error_a out_hold_v droop_a_per_s tau_mem_s
 .endc
 .end

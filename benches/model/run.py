@@ -61,6 +61,13 @@ def run_deck(name, folder):
     return log, text
 
 
+def require_bias(values, vdd, where, what):
+    """Fails unless bgood stayed above vdd/2 where the block run measured."""
+    if not values["bgood_min_v"] > vdd / 2:
+        raise BenchError(f"{where}: bias not good, bgood is at {values['bgood_min_v']:.4g} V {what}, "
+                         f"below vdd/2, so no figures")
+
+
 def printed(text, names, where):
     values = {}
     for name in names:
@@ -76,10 +83,11 @@ def printed(text, names, where):
 
 # Parameters from the block runs
 
-def hold_parameters(folder):
+def hold_parameters(folder, vdd):
     log, text = run_deck("hold_ac", folder)
     values = printed(text, ["vout_err_mv", "is_err_ua", "vref_v", "zin_re_ohm", "zin_im_ohm",
-                            "zfb_re_ohm", "zfb_im_ohm", "pole_hz"], "hold_ac.sp")
+                            "zfb_re_ohm", "zfb_im_ohm", "pole_hz", "bgood_min_v"], "hold_ac.sp")
+    require_bias(values, vdd, "hold_ac.sp", "at the operating point")
     if abs(values["vout_err_mv"]) > 5:
         raise BenchError(f"hold_ac.sp: OUT is {values['vout_err_mv']:.3g} mV off VREF, more than 5 mV")
     if abs(values["is_err_ua"]) > 0.2:
@@ -99,10 +107,11 @@ def hold_parameters(folder):
     }, {"zt_sim_4k_ohm": abs(share_in + share_fb), "rf_ratio": ratio}
 
 
-def memory_parameters(folder, zt_sim_ohm):
+def memory_parameters(folder, zt_sim_ohm, vdd):
     _, text = run_deck("memory", folder)
-    values = printed(text, ["bgood_after_release_s", "is_error_a", "out_hold_v", "droop_a_per_s", "tau_mem_s"],
-                     "memory.sp")
+    values = printed(text, ["bgood_after_release_s", "is_error_a", "out_hold_v", "droop_a_per_s", "tau_mem_s",
+                            "bgood_min_v"], "memory.sp")
+    require_bias(values, vdd, "memory.sp", "at its lowest over the hold and the window from 20 to 71.79 us")
     if not 0 < values["tau_mem_s"] < 7.8e-6:
         raise BenchError(f"memory.sp: tau {values['tau_mem_s']:.3g} s is not inside the window")
     trip, delay = bias_trip(values["bgood_after_release_s"])
@@ -115,6 +124,24 @@ def memory_parameters(folder, zt_sim_ohm):
         "bias_trip_a": trip,
         "bias_delay_s": delay,
     }
+
+
+def settled_parameters(folder, vdd):
+    """Threshold of the bias-settled flag, with a check that it reads a 0.5%/us rise as rising."""
+    _, text = run_deck("settled", folder)
+    values = printed(text, ["bset_clear_s", "bset_seen_min", "bset_delta", "bset_rise_held", "bgood_min_v"],
+                     "settled.sp")
+    require_bias(values, vdd, "settled.sp", "over IREF's rise")
+    if not 0 < values["bset_delta"] < 0.1:
+        raise BenchError(f"settled.sp: threshold {values['bset_delta']:.3g} is not a few percent")
+    if not 0 <= values["bset_clear_s"] <= 3 * 3.90625e-6:
+        raise BenchError(f"settled.sp: bsettled is first seen high {values['bset_clear_s']:.3g} s after bgood, "
+                         f"not within three clock periods")
+    if not values["bset_seen_min"] > 0.5:
+        raise BenchError("settled.sp: bsettled was seen low again with IREF steady")
+    if values["bset_rise_held"] != 1:
+        raise BenchError("settled.sp: bsettled was seen high while IREF rose by 0.5%/us")
+    return {"bset_delta": values["bset_delta"]}
 
 
 def bias_trip(bgood_s):
@@ -144,7 +171,9 @@ def column(path, name):
 
 
 def transistor_transimpedance(folder, vdd):
-    log, _ = run_deck("transient", folder)
+    log, text = run_deck("transient", folder)
+    require_bias(printed(text, ["bgood_min_v"], "transient.sp"), vdd, "transient.sp",
+                 "at its lowest over the first hold")
     return shares_transimpedance(folder / "transient.dat", log, vdd)
 
 
@@ -174,12 +203,14 @@ def main():
     folder = Path(args.folder)
 
     try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
         lone_copies(folder / "rf_copies.spice")
-        hold, extra = hold_parameters(folder)
-        memory = memory_parameters(folder, extra["zt_sim_4k_ohm"])
-        parameters = {**hold, **memory}
+        hold, extra = hold_parameters(folder, vdd)
+        memory = memory_parameters(folder, extra["zt_sim_4k_ohm"], vdd)
+        settled = settled_parameters(folder, vdd)
+        parameters = {**hold, **memory, **settled}
         model = model_transimpedance(folder, parameters)
-        transistor, transistor_simulated = transistor_transimpedance(folder, float(os.environ["SIGNOFF_VDD"]))
+        transistor, transistor_simulated = transistor_transimpedance(folder, vdd)
     except (BenchError, ModelError, MeasureError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2

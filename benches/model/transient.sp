@@ -10,6 +10,7 @@ model transistor run: whole analog top with bench-driven switching, wake and the
 * next window runs from 254 to 256 cycles
 .param tclk=3.90625u edge=5n trel=2u t0=20u
 .param emit_on={t0+tclk} emit_off={t0+253*tclk} window={t0+254*tclk} window_end={t0+256*tclk}
+.csparam hold_start={t0} hold_end={window}
 Vvdd vdd 0 {vdd}
 Vpd pdsrc 0 PWL(0 {vdd} {trel} {vdd} {trel+edge} 0)
 Rpd pdsrc pd 1k
@@ -21,7 +22,7 @@ Iref 0 iref PWL(0 0 {trel} 0 {trel+1u} 10u)
 Rref iref 0 10meg
 
 * analog top and photodiode with 20 uA of light and the 0.2 uA tone gated by EMIT
-Xtop vdd 0 iref pd sample p out vref y bgood photofront
+Xtop vdd 0 iref pd sample p out vref y bgood bsettled 0 photofront
 Cload out 0 2p
 Xpd p 0 photodiode idc=20u
 Btone p 0 I = 0.2u*sin(2*pi*4k*time)*min(max(v(emit)/{vdd}, 0), 1)
@@ -31,8 +32,13 @@ Btone p 0 I = 0.2u*sin(2*pi*4k*time)*min(max(v(emit)/{vdd}, 0), 1)
 
 .control
 set num_threads=1
-save v(out) v(vref) v(xtop.sum) v(sample) v(emit) v(ready) i(vrx) i(vrh)
+save v(out) v(vref) v(xtop.sum) v(sample) v(emit) v(ready) v(bgood) i(vrx) i(vrh)
 tran 50n 1.1m 0 1u
+
+* least bgood over the hold that is measured
+let inside = (time ge hold_start) * (time le hold_end)
+let bgood_min_v = vecmin(v(bgood)*inside + @vvdd[dc]*(1 - inside))
+print bgood_min_v
 let tone = 0.2u*sin(2*pi*4k*time)*v(emit)/@vvdd[dc]
 set wr_singlescale
 set wr_vecnames

@@ -6,8 +6,8 @@ out=${1:-${SIGNOFF_DIR:-build/sequencer}}
 mkdir -p "$out"
 
 # A run that stops early makes fewer checks or samples than these
-checks_expected=16992
-samples_expected=196350
+checks_expected=31934
+samples_expected=261800
 
 fail() {
     echo "sequencer: $*" >&2

@@ -25,11 +25,12 @@ module tb_pf_seq;
     logic pd = 1'b1;
     real  iph_a = Photocurrent;
     real  iref_a = IrefNominal;
-    logic sample, emit, ready, bgood;
+    logic sample, emit, ready, bgood, bsettled;
     real  out_v, vref_v;
     logic [2:0] outputs;
 
-    photofront_model dut (.clk, .pd, .iph_a, .iref_a, .sample, .emit, .ready, .bgood, .out_v, .vref_v);
+    photofront_model dut (.clk, .pd, .iph_a, .iref_a, .sample, .emit, .ready, .bgood, .bsettled, .out_v,
+                          .vref_v);
 
     assign outputs = {ready, emit, sample};
 
@@ -87,10 +88,11 @@ module tb_pf_seq;
     always @(ready)  begin changes[2]++; changed_at[2] = $realtime; end
 
     // Event times
-    real pd_rose_at, pd_fell_at, bias_fell_at, good_at, release_at;
+    real pd_rose_at, pd_fell_at, bias_fell_at, good_at, release_at, settled_at;
     real sample_rose_at, sample_fell_at, emit_rose_at, emit_fell_at, period_start_at;
     int  periods = 0;
     int  longest_periods = 0;
+    int  held = 0;      // edges at which the forced window waited for bsettled
 
     // Windows
     // Each window runs from one event that may move an output (a rising clock
@@ -129,11 +131,19 @@ module tb_pf_seq;
 
                 if (index == 0 && !rising && opened_phase == 2) begin
                     check_span("forced window after the bias was good", present, good_at, at,
-                               (3 * Period > ForcedMin) ? 3 * Period : ForcedMin, 4 * Period);
+                               ((3 * Period > ForcedMin) ? 3 * Period : ForcedMin) + held * Period,
+                               (4 + held) * Period);
                     check_span("SAMPLE fall after the synchronised release", present, release_at, at,
-                               2 * Period - DelayMax, 2 * Period + DelayMax);
-                    if (present) $display("forced window %0.3f us after the bias was good [%s]",
-                                          (at - good_at) / 1000.0, window_case);
+                               (2 + held) * Period - DelayMax, (2 + held) * Period + DelayMax);
+                    if (held > 0)
+                        check_span("SAMPLE fall after bsettled rose", present, settled_at, at,
+                                   Period, 2 * Period + DelayMax);
+                    if (present && held == 0)
+                        $display("forced window %0.3f us after the bias was good [%s]", (at - good_at) / 1000.0,
+                                 window_case);
+                    if (present && held > 0)
+                        $display("forced window %0.3f us after the bias was good, %0.3f us after bsettled [%s]",
+                                 (at - good_at) / 1000.0, (at - settled_at) / 1000.0, window_case);
                     if (present) sample_fell_at = at;
                 end else if (index == 0 && !rising && slot == 2) begin
                     check_span("periodic window", present, sample_rose_at, at,
@@ -150,7 +160,7 @@ module tb_pf_seq;
                     end
                 end else if (index == 1 && rising && opened_phase == 3) begin
                     check_span("EMIT rise after the bias was good", present, good_at, at,
-                               4 * Period, 5 * Period);
+                               (4 + held) * Period, (5 + held) * Period);
                     if (present) emit_rose_at = at;
                 end else if (index == 1 && rising && slot == 3) begin
                     check_span("EMIT rise after SAMPLE fell", present, sample_fell_at, at,
@@ -166,12 +176,12 @@ module tb_pf_seq;
                     if (present) emit_fell_at = at;
                 end else if (index == 2 && rising && opened_phase == 3) begin
                     check_span("READY after the bias was good", present, good_at, at,
-                               4 * Period, 5 * Period);
+                               (4 + held) * Period, (5 + held) * Period);
                     check_span("READY after SAMPLE fell", present, sample_fell_at, at,
                                Period - DelayMax, Period + DelayMax);
                     // bgood only moves on the model's grid, so the worst-phase
                     // case lands up to one step past BiasDelay.
-                    if (good_at - pd_fell_at <= BiasDelay + StepNs)
+                    if (good_at - pd_fell_at <= BiasDelay + StepNs && held == 0)
                         check_span("wake from PD release", present, pd_fell_at, at, 4 * Period, WakeMax);
                     if (present) $display("wake %0.3f us after PD fell, %0.3f us after the bias was good [%s]",
                                           (at - pd_fell_at) / 1000.0, (at - good_at) / 1000.0, window_case);
@@ -193,6 +203,53 @@ module tb_pf_seq;
             if (expected[i] !== planned_before[i]) time_edge(i);
         end
     endtask
+
+    // Settle phase
+    // A reference flop of the bench's own: after every rising edge the phase
+    // has toggled if READY is still low, and it is low with READY high or PD
+    // high. It is checked half a nanosecond after each edge and each change of
+    // PD, where no other input moves, and must change only where it toggles.
+    logic phase_expected = 1'b0;
+    logic phase_checked = 1'b0;
+    int   phase_changes = 0;
+    int   phase_toggles = 0;
+    int   phase_restarts = 0;
+    bit   ready_seen = 1'b0;
+
+    always @(dut.settle_phase) phase_changes++;
+
+    task automatic check_phase(input string event_name);
+        check(dut.settle_phase === phase_expected,
+              $sformatf("SETTLE_PHASE is %b after %s, expected %b", dut.settle_phase, event_name,
+                        phase_expected));
+        check(phase_changes == int'(phase_checked !== phase_expected),
+              $sformatf("SETTLE_PHASE changed %0d times before %s, expected %0d", phase_changes, event_name,
+                        int'(phase_checked !== phase_expected)));
+        phase_changes = 0;
+        phase_checked = phase_expected;
+    endtask
+
+    always @(posedge clk) begin
+        #0.5;
+        if (pd !== 1'b0 || ready === 1'b1) phase_expected = 1'b0;
+        else begin
+            phase_expected = !phase_expected;
+            phase_toggles++;
+            if (ready_seen) phase_restarts++;
+        end
+        if (pd !== 1'b0) ready_seen = 1'b0;
+        else if (ready === 1'b1) ready_seen = 1'b1;
+        check_phase("a rising edge");
+    end
+
+    always @(pd) begin
+        #0.5;
+        if (pd !== 1'b0) begin
+            phase_expected = 1'b0;
+            ready_seen = 1'b0;
+        end
+        check_phase("a change of PD");
+    end
 
     // Checks on OUT
     // These run at rising edges, which always fall between two steps of the
@@ -230,12 +287,14 @@ module tb_pf_seq;
     // Plan model
     // The synchroniser takes PD low and bgood high together. The outputs at
     // each edge follow its output as it stood before that edge, counted in
-    // cycles (phase) from the edge at which it rose.
+    // cycles (phase) from the edge at which it rose. In the forced window the
+    // phase waits at 1 until an edge has seen bsettled high, and each edge that
+    // waits is counted in held.
     bit   first_stage = 1'b0;
     bit   released = 1'b0;
     bit   live = 1'b0;
+    bit   settled_seen = 1'b0;
     int   edge_count = 0;
-    int   release_edge = 0;
     int   current_phase = -1;
     event edge_done;
 
@@ -251,7 +310,7 @@ module tb_pf_seq;
     always @(posedge clk) begin
         logic [2:0] next;
         cause_t     cause;
-        bit         was_live;
+        bit         was_live, waiting;
 
         close_window();
         edge_count++;
@@ -260,14 +319,21 @@ module tb_pf_seq;
         live = released;
         released = first_stage;
         first_stage = !pd && bgood;
+        waiting = current_phase == 1 && !settled_seen;
+        settled_seen = !pd && bsettled;
         if (released && !live) begin
-            release_edge = edge_count;
             release_at = $realtime;
             period_start_at = $realtime;
+            held = 0;
         end
 
         if (live) begin
-            current_phase = edge_count - release_edge;
+            if (!was_live) current_phase = 1;
+            else if (waiting) begin
+                held++;
+                period_start_at += Period;
+            end
+            else current_phase++;
             next = planned(current_phase);
             cause = ByEdge;
         end else begin
@@ -292,6 +358,9 @@ module tb_pf_seq;
         if (bgood !== 1'b1) bias_fell_at = $realtime;
         open_window(snapshot, expected, ByInput, current_phase);
     end
+
+    // bsettled moves no output by itself, only through the edge that samples it
+    always @(bsettled) if (bsettled === 1'b1) settled_at = $realtime;
 
     // Stimulus
     // PD and IREF move halfway between steps where they can, and never within
@@ -326,6 +395,7 @@ module tb_pf_seq;
             first_stage = 1'b0;
             released = 1'b0;
             live = 1'b0;
+            settled_seen = 1'b0;
             current_phase = -1;
             periods = 0;
             open_window(snapshot, Reset, ByPowerDown, -1);
@@ -339,6 +409,20 @@ module tb_pf_seq;
     task automatic drive_iref(input real amps);
         check_clear();
         iref_a = amps;
+    endtask
+
+    // The flag is forced over the model's own, away from every clock edge.
+    // It is forced to the level that the model holds, or released with PD high,
+    // so that it moves only where a case moves it.
+    task automatic force_settled(input logic level);
+        check_clear();
+        if (level) force dut.bsettled = 1'b1;
+        else       force dut.bsettled = 1'b0;
+    endtask
+
+    task automatic release_settled;
+        if (pd !== 1'b1) $fatal(1, "bsettled released with PD low");
+        release dut.bsettled;
     endtask
 
     task automatic wait_clear(input real delay);
@@ -489,11 +573,80 @@ module tb_pf_seq;
         at_phase(Cycles + 8, Period / 2);
         drive_pd(1'b1);
 
+        // Bias-settled flag
+        after_edges(2, Period / 2);
+        case_name = "bsettled 30 us after bgood";
+        force_settled(1'b0);
+        after_edges(2, Period / 4);
+        drive_pd(1'b0);
+        wait_clear(30000.0);
+        force_settled(1'b1);
+        at_phase(Cycles + 8, Period / 2);
+        drive_pd(1'b1);
+        release_settled();
+
+        after_edges(2, Period / 2);
+        case_name = "bsettled just before an edge";
+        force_settled(1'b0);
+        after_edges(2, Period / 4);
+        drive_pd(1'b0);
+        at_phase(1, Period / 2);
+        after_edges(3, Period - Skew);
+        force_settled(1'b1);
+        at_phase(8, Period / 2);
+        drive_pd(1'b1);
+        release_settled();
+
+        after_edges(2, Period / 2);
+        case_name = "bsettled just after an edge";
+        force_settled(1'b0);
+        after_edges(2, Period / 4);
+        drive_pd(1'b0);
+        at_phase(1, Period / 2);
+        after_edges(3, Skew);
+        force_settled(1'b1);
+        at_phase(8, Period / 2);
+        drive_pd(1'b1);
+        release_settled();
+
+        after_edges(2, Period / 2);
+        case_name = "bsettled never high";
+        force_settled(1'b0);
+        after_edges(2, Period / 4);
+        drive_pd(1'b0);
+        at_phase(1, Period / 2);
+        after_edges(Cycles + 44, Period / 2);
+        check(ready === 1'b0 && sample === 1'b1 && emit === 1'b0,
+              $sformatf("READY %b, SAMPLE %b, EMIT %b after %0d cycles with bsettled low", ready, sample,
+                        emit, held));
+        drive_pd(1'b1);
+        release_settled();
+
+        after_edges(2, Period / 2);
+        case_name = "bsettled toggling after READY";
+        drive_pd(1'b0);
+        at_phase(Cycles - 2, Period / 2);
+        force_settled(1'b0);
+        at_phase(Cycles + 1, Period / 3);
+        force_settled(1'b1);
+        wait_clear(Period / 5);
+        force_settled(1'b0);
+        at_phase(2 * Cycles + 1, Period / 2);
+        force_settled(1'b1);
+        at_phase(2 * Cycles + 8, Period / 2);
+        drive_pd(1'b1);
+        release_settled();
+
         case_name = "end";
         after_edges(4, Period / 2);
         close_window();
         check(longest_periods >= 3,
               $sformatf("%0d whole autozero periods in one run, expected at least 3", longest_periods));
+        check(phase_toggles > 0 && phase_restarts > 0,
+              $sformatf("SETTLE_PHASE toggled at %0d edges, %0d of them after READY fell with PD low",
+                        phase_toggles, phase_restarts));
+        $display("SETTLE_PHASE toggled at %0d edges, %0d after a bias loss dropped READY", phase_toggles,
+                 phase_restarts);
         check(ready_samples > 0 && window_ends > 0,
               $sformatf("OUT checked at %0d edges with READY high and %0d window ends",
                         ready_samples, window_ends));

@@ -11,18 +11,22 @@ module tb_reset;
     localparam real ReleaseAt   = PowerDown * Period + Period / 4;
     localparam int  Listed      = 20;
 
-    // PD and BIAS_OK take their levels in the declarations, so neither has an
-    // edge at time zero and only the PD gates can define the outputs at first.
+    // PD, BIAS_OK and BIAS_SETTLED take their levels in the declarations, so
+    // none has an edge at time zero and only the PD gates can define the
+    // outputs at first.
     logic pd = 1'b1;
     logic bias_ok = 1'b1;
+    logic bias_settled = 1'b1;
     logic clk_running = 1'b0;
     logic clk_stopped = 1'b0;
-    logic [2:0] running_outputs, stopped_outputs;
+    logic [3:0] running_outputs, stopped_outputs;
 
-    pf_seq running (.clk(clk_running), .pd, .bias_ok, .sample(running_outputs[0]),
-                    .emit(running_outputs[1]), .ready(running_outputs[2]));
-    pf_seq stopped (.clk(clk_stopped), .pd, .bias_ok, .sample(stopped_outputs[0]),
-                    .emit(stopped_outputs[1]), .ready(stopped_outputs[2]));
+    pf_seq running (.clk(clk_running), .pd, .bias_ok, .bias_settled, .sample(running_outputs[0]),
+                    .emit(running_outputs[1]), .ready(running_outputs[2]),
+                    .settle_phase(running_outputs[3]));
+    pf_seq stopped (.clk(clk_stopped), .pd, .bias_ok, .bias_settled, .sample(stopped_outputs[0]),
+                    .emit(stopped_outputs[1]), .ready(stopped_outputs[2]),
+                    .settle_phase(stopped_outputs[3]));
 
     always #(Period / 2) clk_running = ~clk_running;
 
@@ -41,12 +45,13 @@ module tb_reset;
         case (index)
             0:       return "sample";
             1:       return "emit";
-            default: return "ready";
+            2:       return "ready";
+            default: return "settle_phase";
         endcase
     endfunction
 
-    function automatic void inspect(input string copy, input logic [2:0] outputs);
-        for (int i = 0; i < 3; i++) begin
+    function automatic void inspect(input string copy, input logic [3:0] outputs);
+        for (int i = 0; i < 4; i++) begin
             samples++;
             if ($isunknown(outputs[i])) begin
                 unknown++;

@@ -9,6 +9,7 @@ Rload vdd 0 10k
 Vpd pd 0 PWL(0 1.8 10u 1.8 10.1u 0)
 Vsample sample 0 PWL(0 1.8 23.59375u 1.8 23.60375u 0 1019.6875u 0 1019.6975u 1.8)
 Vready ready 0 PWL(0 0 27.5u 0 27.51u 1.8)
+Vbgood bgood 0 PWL(0 0 12u 0 12.01u 1.8)
 Vemit emit 0 PWL(0 0 27.5u 0 27.51u 1.8 1019.6875u 1.8 1019.6975u 0)
 
 Vvref vref 0 DC 0.9
@@ -26,6 +27,6 @@ Vp p 0 PWL(0 0.6 500u 0.6 500.1u -0.1 500.2u 0.6 800u 0.6 800.1u 1.2 800.2u 0.6)
 tran 0.5u 1.06m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd)
+wrdata frontend.dat v(out) v(vref) v(xtop.sum) v(ready) v(sample) v(emit) v(pd) v(p) i(vvdd) v(bgood)
 .endc
 .end

@@ -56,8 +56,8 @@ At 1.60 V the ss view is slower cold than hot. On one routed database it gave 0.
 | Driver of every input | sky130_fd_sc_hd__buf_4 |
 | Load of every output | 5 fF |
 | Derate | 0.95 early, 1.05 late, on cells and nets |
-| pd, bias_ok | input delay 0 on the bare clock, hold cut, at most 5 ns to every flop |
-| sample, emit, ready | output delay of the period less 20 ns (max) and 0 (min), against the mean clock arrival |
+| pd, bias_ok, bias_settled | input delay 0 on the bare clock, hold cut, at most 5 ns to every flop |
+| sample, emit, ready, settle_phase | output delay of the period less 20 ns (max) and 0 (min), against the mean clock arrival |
 
 PD and BIAS_OK are asynchronous. PD is the reset of every flop, and BIAS_OK enters the first synchroniser flop, which can see it at any phase of the clock. No input delay relative to clk would be realistic for either, so we treat both as false paths for hold and removal. Their setup and recovery paths keep a bound instead of being cut: `set_max_delay -ignore_clock_latency 5` from both pins to every flop keeps the wires short and leaves no flop untimed. Recovery on the flops behind the synchroniser is harmless in any case, because their D inputs equal their reset values until the synchroniser output rises.
 

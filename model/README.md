@@ -1,6 +1,6 @@
 # Real-number model of the front end
 
-`photofront.sv` holds `photofront_model`, a real-number SystemVerilog model of the analog front end with the sequencer RTL (`rtl/pf_seq.sv`) inside it. It runs in plain Icarus (`iverilog -g2012`) with no analog solver. A fixed 20 ns step advances three states: the held current Is of the memory, OUT through the TIA's first-order pole, and the bias-good detector, whose output drives pf_seq's BIAS_OK. Records that are too long for the transistor benches, such as the autozero transfer over tens of milliseconds, are made with the model.
+`photofront.sv` holds `photofront_model`, a real-number SystemVerilog model of the analog front end with the sequencer RTL (`rtl/pf_seq.sv`) inside it. It runs in plain Icarus (`iverilog -g2012`) with no analog solver. A fixed 20 ns step advances three states: the held current Is of the memory, OUT through the TIA's first-order pole and the bias-good detector, whose output drives pf_seq's BIAS_OK. The bias-settled flag, which drives BIAS_SETTLED, compares IREF with a sample of itself taken at each toggle of pf_seq's SETTLE_PHASE. Records that are too long for the transistor benches, such as the autozero transfer over tens of milliseconds, are made with the model.
 
 ## Equations
 
@@ -15,6 +15,12 @@ While SAMPLE is high, T2 is open, so OUT relaxes to VREF + V_os through the same
 
 When SAMPLE falls, the sampling error and the charge injection are added at once (Is becomes Is + is_error), and the hold starts from there. In power-down, Is, OUT and VREF are zero (C_SH discharged, OUT clamped). Otherwise VREF = vref_v0 IREF / 10 uA. bgood rises once IREF has stayed at or above bias_trip_a for bias_delay_s and falls as soon as IREF drops below it. Until bgood rises, the P clamp holds the memory at zero current.
 
+The bias-settled flag follows pf_bset. At every change of SETTLE_PHASE, which toggles at each rising clock edge until READY, the model takes a sample I_held of IREF, and in power-down the sample is zero, as both of pf_bset's plates then sit at vdd:
+
+    bsettled = not PD and (1 - bset_delta) IREF < I_held
+
+Just before each edge the flag therefore says whether IREF rose by less than bset_delta over the last clock period, which is what pf_seq's settled flop samples. A rise of 0.5%/us reads 1.95% over a period, about twice the threshold, and the flag is first seen high at the second edge after the rise ends (or the first, if the rise ended early in a period).
+
 Each state is advanced by its exact exponential for an input held over the step, so the step needs no relation to the time constants. The testbench updates the photocurrent halfway between the model's steps, so every step sees the value at its own middle. The model is linear and has no overload, so OUT never saturates and an ambient step inside a hold is simply passed to OUT at Zt.
 
 ## Ports and parameters
@@ -27,6 +33,7 @@ Each state is advanced by its exact exponential for an input held over the step,
 | iref_a | input | real | reference current in A (10 uA nominal) |
 | sample, emit, ready | output | logic | pf_seq's outputs |
 | bgood | output | logic | bias good, into pf_seq's BIAS_OK |
+| bsettled | output | logic | bias settled, into pf_seq's BIAS_SETTLED |
 | out_v | output | real | OUT in V |
 | vref_v | output | real | VREF in V |
 
@@ -43,8 +50,9 @@ Every parameter can be replaced at time 0 by a plusarg of the same name (`+zt_oh
 | droop_a_per_s | -4.9 uA/s | drift of the held current in hold |
 | bias_trip_a | 7.6 uA | IREF at which bgood trips |
 | bias_delay_s | 0.5 us | bgood delay after the trip |
+| bset_delta | 0.0102 | threshold of the flag as a share of IREF |
 
-The transimpedance is the tia bench's figure at tt, VREF the frontend bench's and the trip the bias bench's 76% of IREF. tau_mem_s is the design value of the memory loop, a little above C_SH/Gm (0.21 us for 20 pF and 95 uS). The pole, the error, the offset and the droop come from the frontend bench at tt on the extracted core (commit e93f80a). Its tone lags by 0.585 deg at 4 kHz, which puts the pole near 390 kHz. OUT - VREF is 3.46 mV while sampling and 0.44 mV at the start of the hold, so the held current is 30.7 nA above the photocurrent. OUT then rises by 0.49 mV/ms. No bench measures bgood's delay. The 0.5 us default is only bounded by the wake of 19.5 us at tt, for which bgood must rise within 3.1 us of IREF reaching the trip. A run at another corner passes that corner's figures with `--param`.
+The transimpedance is the tia bench's figure at tt, VREF the frontend bench's and the trip the bias bench's 76% of IREF. tau_mem_s is the design value of the memory loop, a little above C_SH/Gm (0.21 us for 20 pF and 95 uS). The pole, the error, the offset and the droop come from the frontend bench at tt on the extracted core (commit e93f80a). Its tone lags by 0.585 deg at 4 kHz, which puts the pole near 390 kHz. OUT - VREF is 3.46 mV while sampling and 0.44 mV at the start of the hold, so the held current is 30.7 nA above the photocurrent. OUT then rises by 0.49 mV/ms. No bench measures bgood's delay. The 0.5 us default is only bounded by the wake of 19.5 us at tt, for which bgood must rise within 3.1 us of IREF reaching the trip. The flag's threshold comes from the model bench's block run of pf_bset at tt (`benches/model/settled.sp`), as the tap's height above the held sample over the string's drop at full IREF (1.02%). A run at another corner passes that corner's figures with `--param`.
 
 ## Running it
 
@@ -62,7 +70,8 @@ python3 model/simulate.py --out build/model --param zt_ohm=121e3 --tone-hz 4300 
 | --tone, --tone-hz | 0.2 uA, 4 kHz | amplitude and frequency of the zero-mean sine |
 | --ungated | | leave the tone on while EMIT is low (by default it is multiplied by EMIT) |
 | --stop | 1.1 ms | stop time |
-| --iref-delay | 0 | delay of IREF's 1 us ramp after the release of PD |
+| --iref-delay | 0 | delay of IREF's ramp after the release of PD |
+| --iref-ramp | 1 us | rise time of IREF's linear ramp (200e-6 for a slow reference) |
 
 PD is released 20 ns after the second rising clock edge, as in the frontend bench. The record has a header line and one row every fifth of a clock period (781.25 ns). Rows fall halfway between two points of the clock's grid, so an edge that is read by linear interpolation between rows lands exactly on the clock edge.
 
@@ -72,9 +81,9 @@ PD is released 20 ns after the second rising clock edge, as in the frontend benc
 | out, vref | V | OUT and VREF |
 | sample, emit, ready | 0 or 1 | pf_seq's outputs |
 | tone | A | the tone's own current, gated if the tone is |
-| pd, bgood | 0 or 1 | power-down and bias good |
+| pd, bgood, bsettled | 0 or 1 | power-down, bias good and bias settled |
 
-The sequencer's testbench (`benches/sequencer/tb_pf_seq.sv`) also places the model, without `simulate.py`. It drives PD and IREF itself and follows bgood as BIAS_OK. It reads the model's `delay` and `offset` variables through the hierarchy, to place bgood on the step grid and to check OUT at the end of each window, so these two names must be kept.
+The sequencer's testbench (`benches/sequencer/tb_pf_seq.sv`) also places the model, without `simulate.py`. It drives PD and IREF itself and follows bgood as BIAS_OK. It reads the model's `delay` and `offset` variables through the hierarchy, to place bgood on the step grid and to check OUT at the end of each window, and it forces the output `bsettled` for the flag's cases, so these three names must be kept.
 
 ## Measurement
 
@@ -143,7 +152,7 @@ With the tone gated by EMIT, the memory samples the DC alone and the hold passes
 
 ## The model bench
 
-In sign-off the model runs with parameters from the corner itself. The `model` bench (`benches/model/run.py`, a command bench of `signoff/photofront.toml`) simulates two block runs through signoff's header and netlists: an `.ac` of the TIA in hold at 20 uA gives Zt at 4 kHz (with the kit's tempco of res_xhigh_po on the share across R_f) and the pole 3 dB under it, and a transient with bench-driven switching gives the memory's time constant, held-current error, offset, droop and the IREF at which bgood rises (or its delay, if it rises only after IREF's ramp). It then runs the model with the gated 4 kHz tone and a 1.1 ms transient of the whole analog top with PD, SAMPLE and EMIT from bench sources, measures both with `measure.py zt`, and prints `zt_kohm` (the model), `zt_transistor_kohm` and `zt_error_pct`. The defaults above are used only by `make model` and `make transfer`.
+In sign-off the model runs with parameters from the corner itself. The `model` bench (`benches/model/run.py`, a command bench of `signoff/photofront.toml`) simulates two block runs through signoff's header and netlists: an `.ac` of the TIA in hold at 20 uA gives Zt at 4 kHz (with the kit's tempco of res_xhigh_po on the share across R_f) and the pole 3 dB under it, a transient with bench-driven switching gives the memory's time constant, held-current error, offset, droop and the IREF at which bgood rises (or its delay, if it rises only after IREF's ramp), and a transient of pf_bias with pf_bset (`benches/model/settled.sp`, settle_phase from a bench clock) gives the flag's threshold and fails unless the flag is seen high after bgood on the 1 us edge and low at every edge of a 0.5%/us rise. It then runs the model with the gated 4 kHz tone and a 1.1 ms transient of the whole analog top with PD, SAMPLE and EMIT from bench sources, measures both with `measure.py zt`, and prints `zt_kohm` (the model), `zt_transistor_kohm` and `zt_error_pct`. The defaults above are used only by `make model` and `make transfer`.
 
 ## Tests
 

@@ -5,7 +5,8 @@ These scripts run as the `post` step of a bench. Each reads what its deck wrote 
 | Script | Bench | Reads | Prints |
 |---|---|---|---|
 | `tia.py` | tia | `run.log` | `zt_kohm`, `rf_true_kohm`, `rf_sim_kohm` |
-| `frontend.py` | frontend | `frontend.dat`, `run.log` | wake, residual, droop, tone, supply, P range, R_f |
+| `frontend.py` | frontend, latebias | `frontend.dat` (`latebias.dat`), `run.log` | wake, residual, droop, tone, supply, P range, R_f |
+| `wake.py` | wake | `wake.dat`, `run.log` | the frontend figures, bgood's edges, IREF's 95% time |
 | `pattern.py` | pattern | `pattern.dat`, `run.log` | residual of each hold after a light step |
 | `supply.py` | supply | `supply.dat`, `run.log` | 4 kHz input current for 10 mV on vdd |
 | `noise.py` | noise | `run.log`, `noise_totals.txt` | input noise and each block's share |
@@ -109,6 +110,26 @@ python3 benches/measure/tia.py run.log
 
 The tia deck prints `zt_sim_kohm` only when its operating point passes its checks. The script prints `zt_kohm` = `zt_sim_kohm` x k with the R_f figures, and fails when `zt_sim_kohm` is missing.
 
+## Bias over a measured interval
+
+A bench whose bgood never rises still prints numbers, because the light then flows through the P clamp and looks like a settled current. Every script and deck that measures a window or a hold therefore checks that bgood stays above vdd/2 over the whole interval, and prints no figures otherwise. The scripts use `require_bias` of `frontend.py`, which also takes the values at both ends of the interval by interpolation. The decks that take an operating point in hold or in sampling (tia, memloop, memhold, noise, supply_ac, clamp, and the model bench's `hold_ac.sp`) check `v(xfe.bgood)` (or `v(bgood)`) at the operating point with the other operating-point checks, and the transient decks (settle, inject, and the model bench's `memory.sp` and `transient.sp`) check it over the windows and holds they measure.
+
+## wake.py
+
+```
+python3 benches/measure/wake.py wake.dat --log run.log --vdd 1.8
+```
+
+The deck runs the whole circuit with a clock that runs freely from time 0, releases PD 20 ns after a clock edge and ramps IREF from 0 to `iref_amp` over `iref_ramp` behind 10 MOhm. Node `ireflevel` carries the ramp at 1 V per uA. The hold figures are those of `frontend.py` (the clock phase is not checked). If they cannot be taken, the message gives bgood's edges over the whole run.
+
+| Figure | Unit | Definition |
+|---|---|---|
+| `bgood_rise_us` | us | first rise of bgood after PD's release |
+| `bgood_rises`, `bgood_falls` | | edges of bgood over the whole record |
+| `bgood_falls_steady` | | falls after IREF is within 0.01% of its final value |
+| `iref95_us` | us | IREF passing 95% of its final value, from PD's release |
+| `ready_after_iref95_us` | us | READY's rise less `iref95_us`, negative when READY comes first |
+
 ## Records
 
 The decks set `wr_singlescale` and `wr_vecnames` before `wrdata`. ngspice 45 then writes one header line of names, the first being `time`, and one row of numbers per time point, each field a name or a number in `% .10e` form padded with spaces:
@@ -118,7 +139,7 @@ The decks set `wr_singlescale` and `wr_vecnames` before `wrdata`. ngspice 45 the
  0.0000000000e+00  7.5830392010e-08  5.1573544397e-07  3.9381509651e-07  0.0000000000e+00  ...
 ```
 
-`frontend.py` needs `time`, `v(out)`, `v(vref)`, `v(xtop.sum)`, `v(ready)`, `v(emit)`, `v(pd)`, `v(p)` and `i(vvdd)`, and `pattern.py` needs `time`, `v(out)`, `v(vref)`, `v(xtop.sum)`, `v(sample)`, `v(emit)` and `v(level)`. Other columns are ignored. The time steps are uneven, and a breakpoint can appear as two rows with the same time.
+`frontend.py` needs `time`, `v(out)`, `v(vref)`, `v(xtop.sum)`, `v(ready)`, `v(emit)`, `v(pd)`, `v(p)`, `i(vvdd)` and `v(bgood)`, `wake.py` needs these and `v(ireflevel)`, and `pattern.py` needs `time`, `v(out)`, `v(vref)`, `v(xtop.sum)`, `v(sample)`, `v(emit)`, `v(level)` and `v(bgood)`. Other columns are ignored. The time steps are uneven, and a breakpoint can appear as two rows with the same time.
 
 ## Failures
 
@@ -130,7 +151,8 @@ Besides a missing or wrong corner variable, a lone copy off the kit and a missin
 - the time steps back (equal times are allowed),
 - PD never falls, READY is high at or before the release, READY never rises after it, or EMIT never falls after wake (`frontend.py`),
 - the number of holds is wrong, the light moves inside a window or hold, or does not step before a hold (`pattern.py`),
-- a hold is shorter than one tone period.
+- a hold is shorter than one tone period,
+- bgood is at or below half of `--vdd` anywhere in an interval that a figure is taken over (the first hold in `frontend.py` and `wake.py`, every hold in `pattern.py`, the whole periods of the first hold in `supply.py`, the tone period after the rewake in `biasloss.py`).
 
 ## Tests
 
