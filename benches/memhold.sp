@@ -35,9 +35,10 @@ Cload out 0 2p
 .nodeset v(a)={seed1} v(u1out)={seed2} v(y)={seed3} v(p)={seed4} v(iout)={seed5} v(sum)={seed6} v(out)={seed7} v(vref)={seed8} v(iref)={seed9} v(xfe.ib_tia)={seed10} v(xfe.ib_int)={seed11} v(xfe.ib_gm)={seed12} v(xfe.bgood)={seed13} v(xfe.s1)={seed14} v(xfe.s1b)={seed15} v(xfe.s2)={seed16} v(xfe.s2b)={seed17} v(held)={seed18} v(heldb)={seed19} v(xfe.xtia.rfm)={seed20} v(xfe.xtia.d4)={seed21}
 
 * guard on R_f's middle node: the false point of res_xhigh_po's body lies hundreds
-* of volts out, and the ramped transient could run into it. The guard conducts
-* only outside -0.4 to 2.2 V, so it leaves the true point and the ac alone
-Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
+* of volts out, and the ramped transient or the op could run into it. The guard
+* conducts only outside -0.4 to 2.2 V, so it leaves the true point and the ac
+* alone. It is 10 mS, because 0.1 mS still let the op land at 139 V at ss, 85 C
+Bguard xfe.xtia.rfm 0 I = 1e-2*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
 
 * pins for the op only, with the servo off: held (against VREF, as C_H holds
 * it) and Y are drawn by 1 uS to the values that the ramped transient found.

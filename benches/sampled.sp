@@ -21,7 +21,7 @@ Cload out 0 2p
 * ramped start, as in memloop
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0 seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0 seed18=0 seed19=0
 .nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(sum)={seed4} v(out)={seed5} v(vref)={seed6} v(iref)={seed7} v(xfe.ib_tia)={seed8} v(xfe.ib_int)={seed9} v(xfe.ib_gm)={seed10} v(xfe.bgood)={seed11} v(xfe.s1)={seed12} v(xfe.s1b)={seed13} v(xfe.s2)={seed14} v(xfe.s2b)={seed15} v(held)={seed16} v(heldb)={seed17} v(xfe.xtia.rfm)={seed18} v(xfe.xtia.d4)={seed19}
-Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
+Bguard xfe.xtia.rfm 0 I = 1e-2*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
 
 .control
 set num_threads=1

@@ -750,3 +750,84 @@ Failures met on the way:
 - When PD lets go, pbias falls by about 1 V and the pull-up's gate-drain
   charge dragged det to 0.76 V at ff, -40 C, 1.62 V, so bgood pulsed high once
   for 30 ns. XMBGC holds det above 1.5 V.
+
+Bias-settled flag
+-----------------
+
+A reference that ramps in slowly costs the first hold, because C_H freezes
+U3's input voltage and not its current. With IREF rising over 200 us the old
+design tripped bgood at 76 to 91% of IREF, ended the first window with U3's
+tail still short, and held 226 mV (tt) off VREF with READY high. pf_bset now
+tells pf_seq whether IREF has stopped rising, and the counter waits at the
+last sample count of the forced window until it has.
+
+The first design was a continuous-time lag: IREF mirrored into a high_po
+string from vdd, an RC-lagged copy of the sense node (2.4 MOhm onto a MIM
+plate, tau 2.6 us at tt), and a comparator against a tap 1% above the sense
+node, with the lag preset 3% short while bgood was low. It met its own rows at
+tt, ss and ff without mismatch, but its rate threshold delta/tau (0.4 to
+0.5%/us) sat at the 0.5%/us of the ramp it had to catch, and tau spreads from
+0.73 to 1.31 of nominal over the passives. With low passives it cleared 10 to
+22 us before the ramp's end, with high passives up to 4 us late, and with 20
+mismatch seeds at ff 11 cleared early, up to 47 us, because 1 mV of
+comparator offset is a sixth of the 6 mV threshold. The whole circuit at ff
+then held 302 mV off VREF in its first hold. On the way it met these
+failures: 39 uA in power-down, because a pull-down on the comparator's first
+output made the pair conduct backwards (the output stage now takes PD); the
+preset loading the string, which slowed the clear to 26 us after bgood; a
+replica at four times the current in one device dropping 12% more than the
+string, from the narrow-width shift of the threshold (copies of the same unit
+fixed it); the lag on the output side of the pair, whose Miller capacitance
+slowed it 2.5-fold; bgood chattering on a ramp before the detector had its
+hysteresis, which pulled the lag towards settled; and 57 nA of leakage of
+0.15 um PMOS at ff, 85 C (every PMOS in the block is now 0.5 um or longer).
+
+The landed design is timed by the clock instead. Half of IREF runs through a
+120 kOhm high_po string from vdd (0.58 V at tt), whose bottom two bars are
+equal, so the tap sits 1.02% of the drop above the sense node at every corner.
+Two 1.8 pF MIM plates take turns, switched by settle_phase, a registered
+output of pf_seq that toggles at every edge until READY. At each toggle the
+plate that was tracking holds, the comparator's input is tied to the sense
+node for about 0.3 us, then moves onto the holding plate, and about 20 ns
+later the other plate starts tracking. Just before each edge the comparator
+therefore says whether the sense node has risen by more than 1.02% over the
+last clock period, a rate threshold of 0.26%/us with no RC in it. The 0.5%/us
+ramp reads twice the threshold at every corner, the flag is seen high at
+most two periods after the ramp's end, and READY comes two periods later.
+The first comparison after power-down reads rising, because both plates sit
+at vdd there.
+
+Two failures of this design were mended. The plate that starts tracking first
+connected before the other had opened, and the comparator's gate (about
+0.27 pF) still carried the old held value, which pulled the fresh sample by a
+seventh of the difference, so the flag cleared a period late. The switches now
+break before they make, and the precharge from the sense node takes the
+comparator's gate first. Near its threshold the comparator's first stage
+integrated the pair's small imbalance too slowly and tripped 2.3 mV late; its
+tail current was doubled.
+
+With the bench's 1 us edge the flag is seen high by the third edge after
+bgood at every corner and combination run, so the wake is unchanged (READY is
+bgood plus 3.95 us plus four periods). With the 200 us ramp READY comes at
+210.92 us, 20.92 us after IREF reaches 95%, at tt, ss, ff and at three
+combinations with low and high passives, with first holds of 1.4 to 10.1 mV
+(``wake`` bench). With 20 mismatch seeds at ss and ff no seed clears before
+the ramp's end and none later than 6.22 us after it, and the margin at a
+steady IREF is at least 5.1 mV against an offset sigma of 0.6 mV (``bset``
+bench). The block draws 8.2 to 8.8 uA and at most 1.8 nA in power-down. A
+ramp slower than 0.26%/us of full IREF per microsecond is not seen, so a
+reference that takes longer than about 380 us to reach full scale still
+shortens the first hold; the datasheet states the rate.
+
+Hold operating point at ss, 85 C
+--------------------------------
+
+After the detector's rework the tia and memhold benches at ss, 1.62 V, 85 C
+with high passives, a crossing, withheld their figures at 0 uA of light: the
+ramped transient ended at the true point (OUT 0.6 mV off VREF, bgood high),
+but the op from its seeds landed with R_f's middle node at 139 V and OUT at
+-1.0 V, although the guard on that node was in the circuit. The guard of
+0.1 mS was too weak against the behavioural body of res_xhigh_po. At 10 mS the
+op stays at the true point there (tia: 114.6 kOhm raw, 67.1 deg), and since
+the guard conducts only outside -0.4 to 2.2 V it changes nothing at the true
+point. Every hold bench carries the stronger guard.

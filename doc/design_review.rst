@@ -330,3 +330,88 @@ and the model, which are not built yet (``signoff/pending``).
      - Gm stays at least 75 uS; the 6 kOhm degeneration was chosen for it
        (10 kOhm gave 69 uS at ff with the well on the tail).
      - ``u3sweep``, row ``transconductor_gm``.
+
+Review of the held-current work
+-------------------------------
+
+The landed held-current work was run on a clean clone, its crossings were
+widened by hand to the combinations that the crossings run left out, and the
+plan's section on bias-good over the ranges was read by one more reviewer who
+had no part in it. R44 belongs to the later noise work on U3's tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R38
+     - with IREF at 10 uA behind 10 MOhm, 6 of the 36 combinations of
+       process, passives, temperature and supply never woke or woke late
+       (8 with 9.5 uA); bgood tripped at 98.7 to 107.3% of IREF with low
+       passives.
+     - blocks the wake at legal combinations
+     - bgood compares IREF times res_generic_nd (sheet spread 1.222 against
+       1.336 for res_high_po) with the threshold step between a regular and
+       an lvt NMOS, on a branch of its own; it trips at 63.9 to 89.9% of IREF
+       at every combination.
+     - ``make crossings``: the ``wake`` bench at all 36 combinations with
+       IREF at 10 and 9.5 uA; rows ``wake_low_iref`` and
+       ``wake_low_iref_residual`` at tt, ss and ff.
+   * - R39
+     - the crossings paired only tt with the passive corners, and the settle
+       bench at tt with low passives measured the light through the P clamp
+       with bgood low.
+     - hides a dead macro
+     - crossings widened to ss with low and ff with high passives and to
+       every combination for the wake; every bench that measures a window or
+       a hold fails unless bgood is high over it.
+     - ``tests/test_bench_checks.py`` (settle with no IREF),
+       ``tests/test_bias_measure.py``; ``doc/crossings.rst``.
+   * - R40
+     - re-centring the old detector for every combination would take ss
+       below the 70% of ``bias_good_trip``.
+     - would fail CI, or ease a gate
+     - the detector's spread was cut first (R^-1.05 with no supply term);
+       the locked corners trip at 72.7 (ss), 75.0 (tt) and 79.1% (ff).
+     - ``bias`` at tt, ss, ff and at every combination (``make crossings``).
+   * - R41
+     - with IREF rising over 200 us the first window ended with U3's tail
+       still short and the first hold sat 226 mV (tt) off VREF with READY
+       high.
+     - blocks row 1 in use
+     - pf_bset compares IREF with its own value one clock period earlier and
+       holds the forced window while it rose by more than 1% (0.26%/us).
+     - ``wake`` with the 200 us ramp, rows ``slow_reference_residual`` and
+       ``slow_reference_ready``; ``bset`` rows with 20 seeds at ss and ff.
+   * - R42
+     - the datasheet left out the noise that each window freezes on C_H and
+       C_HB.
+     - documents mislead for a tone off a multiple of the rate
+     - the ``sampled`` bench gives 39 to 48 nA rms of held current per
+       window, five times the plan's estimate, most of it U1's noise near the
+       memory loop's crossover; the datasheet states it and its density.
+     - ``sampled`` at tt, ss and ff.
+   * - R43
+     - the noise bench's 1 uS pin on ``held`` stayed on in ``.noise``.
+     - figure off by 5%, comment false
+     - each pin reaches its node through 100 MH, a short at DC and 2.5 TOhm
+       at 4 kHz.
+     - ``noise`` (11.6 pA/rtHz at tt, against 11.2 with the pin).
+   * - R45
+     - bgood had no hysteresis and chattered as the clamps let go, and at one
+       combination it oscillated for 2 ms.
+     - blocks the wake at a legal combination
+     - 3.3 to 4.8 points of hysteresis, and the detector no longer sits on
+       VREF.
+     - ``bias`` (rising and falling trips), row ``bias_good_steady`` on the
+       ``wake`` bench with both ramps.
+
+Smaller points: the datasheet's wake timing, trips and wake plot were remade
+from the present design; ``bsim4v5.out`` left the tree and is ignored; the
+hold servo's comment gives C_H as 1 pF; the falling window is slowest at ff
+because U3's Gm near zero current is 30 uS there (see the design notes), and
+the 40-seed run at ff stays in ``make crossings``.

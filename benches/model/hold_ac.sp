@@ -39,9 +39,10 @@ Xreset heldb vref reset_servo
 .nodeset v(a)={seed1} v(y)={seed2} v(p)={seed3} v(iout)={seed4} v(sum)={seed5} v(out)={seed6} v(vref)={seed7} v(iref)={seed8} v(xfe.ib_tia)={seed9} v(xfe.ib_int)={seed10} v(xfe.ib_gm)={seed11} v(xfe.bgood)={seed12} v(xfe.s1)={seed13} v(xfe.s1b)={seed14} v(xfe.s2)={seed15} v(xfe.s2b)={seed16} v(held)={seed17} v(heldb)={seed18} v(xfe.xtia.rfm)={seed19} v(xfe.xtia.d4)={seed20} v(xfe.xmem.tail3)={seed21} v(xfe.xmem.sa)={seed22} v(xfe.xmem.sb)={seed23} v(xfe.xmem.da3)={seed24} v(xfe.xmem.db3)={seed25} v(xfe.xmem.gp3)={seed26} v(xfe.xmem.st3)={seed27} v(xfe.xmem.tail1)={seed28} v(xfe.xmem.d4)={seed29}
 
 * guard on R_f's middle node: the false point of res_xhigh_po's body lies hundreds
-* of volts out, and the ramped transient could run into it. The guard conducts
-* only outside -0.4 to 2.2 V, so it leaves the true point and the ac alone
-Bguard xfe.xtia.rfm 0 I = 1e-4*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
+* of volts out, and the ramped transient or the op could run into it. The guard
+* conducts only outside -0.4 to 2.2 V, so it leaves the true point and the ac
+* alone. It is 10 mS, because 0.1 mS still let the op land at 139 V at ss, 85 C
+Bguard xfe.xtia.rfm 0 I = 1e-2*(max(v(xfe.xtia.rfm) - 2.2, 0) - max(-0.4 - v(xfe.xtia.rfm), 0))
 
 * pins for the op only, with the servo off: held (against VREF, as C_H holds
 * it) and Y are drawn by 1 uS to the values that the ramped transient found.

@@ -25,7 +25,9 @@ autozero technique", sections 2 and 3), redone for 1.8 V SKY130.
                          +--overload clamps-----------+
                     inn -[U2, ref VREF]---------------+
  pf_bias: IREF -> OTA bias, VREF, bgood     pf_swdrv: SAMPLE, PD -> T1, T2
- pf_seq (SystemVerilog): CLK, PD, BIAS_OK (bgood) -> SAMPLE, EMIT, READY
+ pf_bset: IREF, settle_phase -> bsettled
+ pf_seq (SystemVerilog): CLK, PD, BIAS_OK (bgood), BIAS_SETTLED (bsettled)
+                         -> SAMPLE, EMIT, READY, SETTLE_PHASE
 ```
 
 The held current rises with A, because U1 is an inverting integrator at Y.
@@ -43,13 +45,14 @@ the review findings with the run that covers each.
 
 | Block | File | Contents |
 |---|---|---|
-| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), bias-good detector at 75 to 91% of IREF, VREF's source at L 8 on its own diode, power-down switches |
+| pf_bias | `cells/pf_bias.spice` | IREF diode, 5 uA per OTA, VREF (10 uA into 50 kOhm of res_high_po, 5 pF MIM), VREF's source at L 8 on its own diode, bias-good detector (IREF times 94 kOhm of res_generic_nd against the threshold step between a regular and an lvt NMOS, 64 to 90% of IREF at every combination of the ranges, 3 to 5 points of hysteresis), power-down switches |
 | pf_tia | `cells/pf_tia.spice` | U2 symmetric OTA (lvt pair, B = 3), R_f 104 kOhm (half res_xhigh_po, half res_high_po), C_f 2 pF, overload clamps across R_f, OUT clamp |
 | pf_mem | `cells/pf_mem.spice`, drawn by `layout/pf_mem.py` | U1 integrator OTA, T1, C_SH 20 pF with R_S 12 kOhm, C_Y 1 pF on VREF, T3 and T4 with C_H and C_HB (1 pF each, on VREF), U3 symmetric OTA (lvt pair in its own well on the tail, res_high_po degeneration of the pair, loads, mirrors and outputs, B = 2), clamps of A and P |
 | pf_tg | `cells/pf_tg.spice` | T2, 4/0.5 NMOS with a 2/0.5 PMOS half |
+| pf_bset | `cells/pf_bset.spice` | bias-settled flag: half of IREF through a high_po string, compared with its own value one clock period earlier on two MIM plates that take turns (settle_phase from pf_seq), a 1% tap as the threshold (0.26%/us) |
 | pf_swdrv | `cells/pf_swdrv.spice` | break-before-make driver of T1 and T2 |
 | photofront | `cells/photofront.spice` | analog top, connections only |
-| pf_seq | `rtl/pf_seq.sv` | wake and autozero sequencer with the bias-good input (see `rtl/README.md`), placed and routed by `flow/run.sh` (see `flow/README.md`) |
+| pf_seq | `rtl/pf_seq.sv` | wake and autozero sequencer with the bias-good and bias-settled inputs and the settle_phase output (see `rtl/README.md`), placed and routed by `flow/run.sh` (see `flow/README.md`) |
 | model | `model/photofront.sv` | real-number model of the front end around pf_seq, for Icarus (see `model/README.md`) |
 
 Sizes come from the gm/ID tables in `sizing/` (see `sizing/README.md`).

@@ -28,9 +28,12 @@ autozero technique" (Arnaud and Silveira, sections 2 and 3).
 | vref | photofront | output | reference level of OUT, about 0.48 V |
 | sample | photofront, pf_seq | pf_seq output, photofront input | autozero window |
 | bgood | photofront | output | bias good, to pf_seq's bias_ok |
+| bsettled | photofront | output | bias settled, to pf_seq's bias_settled |
+| settle_phase | photofront, pf_seq | pf_seq output, photofront input | toggles at every clock edge until READY, for the bias-settled flag |
 | y | photofront | analog | test pin on the hold capacitor, left open in use |
 | clk | pf_seq | input | 256 kHz clock |
 | bias_ok | pf_seq | input | from bgood |
+| bias_settled | pf_seq | input | from bsettled |
 | emit | pf_seq | output | emitter enable, low from one cycle before each window to one cycle after it |
 | ready | pf_seq | output | high while OUT is valid |
 
@@ -42,7 +45,7 @@ autozero technique" (Arnaud and Silveira, sections 2 and 3).
 | Temperature | -40 to 85 C |
 | Ambient photocurrent | 0 to 20 uA |
 | Photodiode capacitance | up to 30 pF with 10 MOhm or more of shunt resistance (the benches use 20 pF and 100 MOhm, and 30 pF and 10 MOhm for the rows `pm_memory_30pf` and `pm_tia_30pf`) |
-| IREF | 10 uA, source resistance 10 MOhm or more, following PD |
+| IREF | 9.5 to 10 uA, source resistance 10 MOhm or more, following PD; a reference that ramps in must rise faster than 0.26% of its final value per microsecond (full scale in under about 380 us) for the first hold to start from the full bias |
 | Clock | 256 kHz |
 | Load on OUT | 2 pF |
 
