@@ -50,6 +50,11 @@ for corner in $(python3 benches/crossings/combinations.py --names); do
     done
 done
 
+# bgood's trips at every combination
+for corner in $(python3 benches/crossings/combinations.py --names); do
+    start bias.$corner "bias $corner" $combinations bias --corner $corner
+done
+
 # Slow reference, IREF over 200 us, at the locked corners and with low and high passives
 for corner in tt ss ff $(python3 benches/crossings/combinations.py --names --passives low high); do
     start wake.$corner.ramp200u "wake $corner iref_ramp=200u" $combinations wake --corner $corner \

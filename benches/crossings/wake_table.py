@@ -17,6 +17,7 @@ CASES = [
 WAKE_LIMIT_US = 25
 RESIDUAL_LIMIT_MV = 25
 FIGURE = re.compile(r"(\w+) = (\S+)")
+FIGURE_PAIR = re.compile(r"(\w+)=([^,\s]+)")
 EDGES = re.compile(r"bgood rose (\d+) and fell (\d+) times(?:, first at (\S+) us)?")
 
 
@@ -73,9 +74,26 @@ def row(name, folder, wake_figure, wake_least):
     ]
 
 
-def table(title, rows):
-    header = ["Combination", "READY (us)", "Residual (mV)", "bgood first rise (us)", "bgood rises / falls",
-              "Falls at full IREF", "Wake and residual"]
+def trip_row(name, log):
+    """Rising and falling trips of the bias bench at the combination's own temperature."""
+    if not log.is_file():
+        return [name, "", "", "", "not run"]
+    prefix = f"bias {name}: "
+    lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        return [name, "", "", "", f"{len(lines)} lines of figures, one expected"]
+    figures = dict(FIGURE_PAIR.findall(lines[0][len(prefix):]))
+    try:
+        rise, fall, hysteresis = (float(figures[key]) for key in
+                                  ("trip_mirror_pct", "drop_mirror_pct", "hysteresis_pct"))
+    except (KeyError, ValueError):
+        return [name, "", "", "", "figures missing or garbled"]
+    return [name, cell(rise), cell(fall), cell(hysteresis), "wakes at 9.5 uA" if rise < 94 else "above 94%"]
+
+
+def table(title, rows, header=None):
+    header = header or ["Combination", "READY (us)", "Residual (mV)", "bgood first rise (us)",
+                        "bgood rises / falls", "Falls at full IREF", "Wake and residual"]
     widths = [max(len(entries[k]) for entries in [header] + rows) for k in range(len(header))]
     rule = " ".join("=" * width for width in widths)
 
@@ -104,6 +122,14 @@ def main():
     print("its reason is given with bgood's edges over the run.")
     print()
     print("\n\n".join(blocks))
+    print()
+    print("bgood's trips from the bias bench, as the least share of its full current that any OTA mirror")
+    print("carries when bgood rises and falls on a slow IREF ramp, at the combination's own temperature.")
+    print("IREF at 9.5 uA behind 10 MOhm puts about 94% into the diode.")
+    print()
+    trips = [trip_row(name, args.folder / f"bias.{name}.log") for name in names]
+    print(table("bgood trips:", trips, ["Combination", "Rising (%)", "Falling (%)", "Hysteresis (points)",
+                                        "9.5 uA"]))
     return 0
 
 

@@ -53,10 +53,22 @@ autozero technique" (Arnaud and Silveira, sections 2 and 3).
 
 In power-down (PD high) T1 is closed, T2 open, every bias is off, the
 photodiode node and OUT are clamped to vss and the hold capacitor is
-discharged. When PD falls, IREF ramps up and bgood rises once every OTA
-mirror carries 76% (tt) to 82% (ff) of its current. The sequencer passes PD's
+discharged. When PD falls, IREF ramps up and bgood rises once IREF times an
+n-diffusion resistor exceeds the threshold step between a regular and an lvt
+NMOS. That happens when every OTA mirror carries 72.7% (ss) to 79.1% (ff) of
+its current at the locked corners, and 63.9 to 89.9% over every combination
+of process, passives, temperature and supply, so IREF from 9.5 to 10 uA wakes
+the macro everywhere. bgood falls again only 3.3 to 4.8 points lower, which is
+wider than the kick of the clamps letting go. The sequencer passes PD's
 release and bias_ok through one two-flop synchroniser. Two clock cycles after
-the synchronised release SAMPLE falls, T2 connects the photodiode to the
+the synchronised release SAMPLE would fall, but the counter waits there while
+bias_settled says that IREF rose by more than 1% over the last clock period
+(0.26% of its final value per microsecond). The flag compares IREF with its
+own value one period earlier on two hold capacitors that settle_phase swaps
+at every edge. After a fast IREF edge it is settled by the edge at which the
+window would end anyway, so the wake is unchanged. On a slow reference the
+forced window lasts until the ramp has ended, so the first hold starts from
+the full bias. SAMPLE then falls, T2 connects the photodiode to the
 transimpedance stage, and READY rises one cycle later. From then on SAMPLE
 rises every 256 cycles (1 ms) for two cycles, with EMIT low from one cycle
 before to one cycle after the window. If bgood falls, the sequencer returns
@@ -65,14 +77,22 @@ clock edge, and wakes again when the bias returns.
 
 | Event | Time |
 |---|---|
-| bgood after PD's release | 0.92 us (tt), 0.93 us (ss), 0.95 us (ff) |
+| bgood after PD's release, IREF with a 1 us edge | BGOOD_TIMES |
 | SAMPLE falls after bgood | 3 to 4 clock cycles (11.7 to 15.6 us) |
 | READY rises after bgood | 4 to 5 cycles (15.6 to 19.5 us) |
-| Wake, PD's release to READY, worst clock phase | 20.54 us (tt), 20.55 us (ss), 20.57 us (ff) |
+| Wake, PD's release to READY, worst clock phase | WAKE_TIMES |
+| Wake with IREF at 9.5 uA, worst clock phase | WAKE_LOW_TIMES |
+| Wake at every combination of the ranges, 9.5 and 10 uA | at most 23.0 us (worst phase, `frontend` at each combination) |
+| READY after a linear IREF ramp of 200 us | 210.9 us after PD's release, 20.9 us after IREF passes 95%, at every corner and combination run |
 | Autozero period | 256 cycles (1 ms) |
 | Window (SAMPLE high) | 2 cycles (7.8 us) |
 | EMIT low | 4 cycles, from one cycle before SAMPLE rises |
-| READY falls after bgood falls | 2 to 3 cycles (9.8 to 9.9 us in the `biasloss` bench) |
+| READY falls after bgood falls | 2 to 3 cycles (BIASLOSS_TIMES in the `biasloss` bench) |
+
+A reference that rises more slowly than 0.26% of its final value per
+microsecond, that is one that takes longer than about 380 us to reach full
+scale, is not seen as rising, and the first hold then starts with U3's tail
+short of its final current.
 
 The wake row is measured at its worst phase, with bgood rising just after a
 clock edge. The bench's clock holds high from PD's release until bgood and
@@ -263,13 +283,29 @@ of U3's tail reference still dominates at 4 kHz.
 
 | Corner | Density at 4 kHz (pA/rtHz) | In 10 Hz at 4 kHz (pA rms) |
 |---|---|---|
-| tt | 11.2 | 35.5 |
-| ss | 9.7 | 30.7 |
-| ff | 16.3 | 51.5 |
+NOISE_ROWS
 
 These figures come from `signoff sim signoff/photofront.toml noise --corner
-tt,ss,ff` on commit 5b9eafb with pf_mem extracted. The stretch row asks for
-5 pA/rtHz and is not met.
+tt,ss,ff` on commit RUN_COMMIT with pf_mem extracted. The bench's pins on the
+hold nodes reach them through 100 MH, so they load C_H by under 0.1% at 4 kHz.
+The stretch row asks for 5 pA/rtHz and is not met.
+
+Each window also freezes the noise that sits on C_H and C_HB when T3 and T4
+open, and U3 holds it as a step of held current for the whole period. The
+`sampled` bench integrates the noise of held minus heldb while sampling from
+1 kHz to 10 GHz and multiplies it by U3's Gm:
+
+| Corner | On held - heldb (uV rms) | Held current per window (nA rms) | At OUT (mV rms) | Density over 10 Hz at 4 kHz (pA/rtHz) | Density at 4.5 kHz (pA/rtHz) |
+|---|---|---|---|---|---|
+SAMPLED_ROWS
+
+Most of it is U1's noise between 1 and 10 MHz, around the memory loop's
+crossover. The held sequence has the density 2 sigma^2 Ts sinc^2(f Ts) with
+Ts = 1 ms, which vanishes at every multiple of 1 kHz, so a tone at exactly
+4 kHz, demodulated over whole periods, hardly sees it. A tone 500 Hz away
+from a multiple of the autozero rate sees the last column. The residual row
+is a transient figure, in which ngspice's devices are silent, so it leaves
+this random step out.
 
 10 mV of ripple on vdd at 4 kHz reaches the input as the current below
 (`supply_ac`, the same run), about 10 to 13 nA over the corners and nearly
@@ -281,22 +317,26 @@ is not met at every corner (see `signoff/pending`).
 
 ## Known limits
 
-- The input noise at 4 kHz is 9.7 to 16.3 pA/rtHz against the stretch goal
+- The input noise at 4 kHz is NOISE_RANGE pA/rtHz against the stretch goal
   of 5 pA/rtHz. U3's tail reference (XMGM and XMREF in pf_bias) gives most
   of it, because the pair's imbalance at 20 uA of held current carries the
   tail's noise into the held current.
-- 10 mV of 4 kHz on vdd puts 10 to 16 nA on the input, against the 10 nA of
-  `supply_ripple`. U3's tail current follows vdd through its output
+- Each window freezes 39 to 48 nA rms of held current (see Noise and supply
+  rejection), which the `.noise` estimate excludes.
+- 10 mV of 4 kHz on vdd puts SUPPLY_RANGE nA on the input, against the 10 nA
+  of `supply_ripple`. U3's tail current follows vdd through its output
   conductance.
-- At tt with res and cap low, a crossing of the ranges, bgood trips at 96.7%
-  of IREF (98.7% at -40 C), above the 95% of its row. The sheet spread of
-  res_high_po alone uses nearly the whole window of the row
-  (`doc/design_notes.rst`, `doc/crossings.rst`).
-- At the same crossing the settle bench's window after a 20 to 0 uA step
-  inside the hold ends with the held current 1.8 uA off, which is not yet
-  analysed.
-- At ff, 1.98 V, -40 C the model bench's block run in hold lands on a false
-  operating point, so the model rows are not measured there.
+- At the crossings of the ranges (`doc/crossings.rst`): bgood trips at 63.9
+  to 67.8% of IREF with res and cap high at 85 C, under the 70% of
+  `bias_good_trip`, while the macro wakes at every combination; U3's Gm at
+  20 uA is 69.8 uS at ff, 1.98 V, 85 C with res and cap high, under the
+  75 uS of `transconductor_gm`; with res and cap low at ss, 1.62 V, -40 C the
+  memory loop keeps 49.7 deg with a 30 pF photodiode and P moves 303.8 mV in
+  overload, against 50 deg and 300 mV.
+- The falling window settles slowest at ff (3.3 to 3.8 us over 40 mismatch
+  seeds), because U3's Gm near zero held current falls to about 30 uS there.
+- A reference that takes longer than about 380 us to reach full scale is not
+  seen as rising by the bias-settled flag.
 - READY stays high while an ambient step inside a hold, a stopped clock or
   light beyond U3's range leaves the cancellation invalid. There is no
   overrange flag yet.
