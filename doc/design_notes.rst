@@ -814,7 +814,8 @@ combinations with low and high passives, with first holds of 1.4 to 10.1 mV
 (``wake`` bench). With 20 mismatch seeds at ss and ff no seed clears before
 the ramp's end and none later than 6.22 us after it, and the margin at a
 steady IREF is at least 5.1 mV against an offset sigma of 0.6 mV (``bset``
-bench). The block draws 8.2 to 8.8 uA and at most 1.8 nA in power-down. A
+bench, ``--samples 20``). Each sample is a transient of 3 to 4 minutes, so the
+row ``bias_settled_margin`` runs the first 10 seeds in CI. The block draws 8.2 to 8.8 uA and at most 1.8 nA in power-down. A
 ramp slower than 0.26%/us of full IREF per microsecond is not seen, so a
 reference that takes longer than about 380 us to reach full scale still
 shortens the first hold; the datasheet states the rate.

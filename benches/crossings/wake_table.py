@@ -88,7 +88,7 @@ def trip_row(name, log):
                                   ("trip_mirror_pct", "drop_mirror_pct", "hysteresis_pct"))
     except (KeyError, ValueError):
         return [name, "", "", "", "figures missing or garbled"]
-    return [name, cell(rise), cell(fall), cell(hysteresis), "wakes at 9.5 uA" if rise < 94 else "above 94%"]
+    return [name, cell(rise), cell(fall), cell(hysteresis), "below 94%" if rise < 94 else "at or above 94%"]
 
 
 def table(title, rows, header=None):
@@ -129,7 +129,7 @@ def main():
     print()
     trips = [trip_row(name, args.folder / f"bias.{name}.log") for name in names]
     print(table("bgood trips:", trips, ["Combination", "Rising (%)", "Falling (%)", "Hysteresis (points)",
-                                        "9.5 uA"]))
+                                        "Against 9.5 uA"]))
     return 0
 
 

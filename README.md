@@ -84,21 +84,26 @@ pf_mem drawn and extracted, from the runs that the datasheet names:
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tone amplitude at 4 kHz (mV) | 14 to 26 | 19.8 | 24.3 | 16.1 |
-| DC residual over the first hold (mV) | at most 25 | 4.45 | 1.55 | 10.2 |
-| transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.9 | 121.8 | 80.2 |
-| TIA phase margin (deg) | at least 55 | 68.3 | 69.3 | 69.3 |
-| memory loop phase margin, sampling (deg) | at least 50 | 73.3 | 69.0 | 75.3 |
-| memory loop phase margin, 30 pF photodiode (deg) | at least 50 | 64.9 | 63.7 | 65.7 |
+| tone amplitude at 4 kHz (mV) | 14 to 26 | 19.7 | 24.3 | 16.1 |
+| DC residual over the first hold (mV) | at most 25 | 4.40 | 1.42 | 10.0 |
+| transimpedance at 4 kHz (kOhm) | 70 to 130 | 98.9 | 121.8 | 80.3 |
+| TIA phase margin (deg) | at least 55 | 68.2 | 69.3 | 69.1 |
+| memory loop phase margin, sampling (deg) | at least 50 | 72.4 | 68.8 | 75.4 |
+| memory loop phase margin, 30 pF photodiode (deg) | at least 50 | 64.2 | 61.8 | 65.8 |
 | settling to 1/1000, both directions (us) | at most 4, ss | | 2.35 | |
-| wake to READY, worst clock phase (us) | at most 25 | 21.4 | 21.4 | 21.6 |
-| active current (uA) | at most 250, tt | 174.2 | | |
-| power-down current (uA) | at most 1 | 0.003 | 0.0004 | 0.52 |
+| wake to READY, worst clock phase (us) | at most 25 | 22.2 | 22.2 | 22.1 |
+| wake with IREF at 9.5 uA (us) | at most 25 | 22.3 | 22.3 | 22.3 |
+| first hold after a 200 us IREF ramp (mV) | at most 25 | 4.40 | 1.42 | 10.1 |
+| active current (uA) | at most 250, tt | 183.8 | | |
+| power-down current (uA) | at most 1 | 0.003 | 0.0005 | 0.47 |
 | mismatch yield, 20 samples | at least 0.95, ss | | 1.0 | |
-| model against transistors, Zt at 4 kHz (%) | at most 5 | 0.0009 | 0.0008 | 0.015 |
-| input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 11.2 | 9.7 | 16.3 |
-| supply ripple, 10 mV at 4 kHz on vdd (nA) | at most 10 | 11.6 | 15.7 | 13.2 |
+| model against transistors, Zt at 4 kHz (%) | at most 5 | 0.0004 | 0.0008 | 0.014 |
+| input noise at 4 kHz (pA/rtHz), stretch | at most 5 | 11.6 | 11.4 | 15.7 |
+| supply ripple, 10 mV at 4 kHz on vdd (nA) | at most 10 | 11.2 | 16.0 | 13.3 |
 
+The macro wakes at all 36 combinations of process, passives, temperature
+and supply with IREF at 10 and at 9.5 uA, where bgood trips at 63.9 to 89.9%
+of IREF (`doc/crossings.rst`).
 The sequencer's self-checking bench and reset test find no failure and no
 unknown output, and the routed pf_seq has 4.2 ns of setup and 0.16 ns of hold
 slack at the slow and fast corners with a 5% derate, with no violation. The
@@ -123,8 +128,12 @@ off every configuration in `signoff/` whole (`photofront.toml` and
 make test
 ```
 
-The crossings of the ranges and the 100-seed mismatch run take about half
-an hour, so they stay outside CI and write `doc/crossings.rst`:
+The crossings of the ranges (each block's short bench and the supply bench at
+seven crossing corners, the whole-circuit wake at all 36 combinations of
+process, passives, temperature and supply with IREF at 10 and 9.5 uA and with
+a 200 us ramp, and bgood's trips at every combination) and the mismatch runs
+of 100 seeds at ss and 40 at ff take about half an hour on 8 cores (153
+CPU-minutes), so they stay outside CI and write `doc/crossings.rst`:
 
 ```
 make crossings

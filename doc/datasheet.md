@@ -77,17 +77,17 @@ clock edge, and wakes again when the bias returns.
 
 | Event | Time |
 |---|---|
-| bgood after PD's release, IREF with a 1 us edge | BGOOD_TIMES |
+| bgood after PD's release, IREF with a 1 us edge | 2.63 us (tt), 2.64 us (ss), 2.52 us (ff) |
 | SAMPLE falls after bgood | 3 to 4 clock cycles (11.7 to 15.6 us) |
 | READY rises after bgood | 4 to 5 cycles (15.6 to 19.5 us) |
-| Wake, PD's release to READY, worst clock phase | WAKE_TIMES |
-| Wake with IREF at 9.5 uA, worst clock phase | WAKE_LOW_TIMES |
+| Wake, PD's release to READY, worst clock phase | 22.20 us (tt), 22.22 us (ss), 22.10 us (ff) |
+| Wake with IREF at 9.5 uA, worst clock phase | 22.33 us (tt), 22.35 us (ss), 22.29 us (ff) |
 | Wake at every combination of the ranges, 9.5 and 10 uA | at most 23.0 us (worst phase, `frontend` at each combination) |
 | READY after a linear IREF ramp of 200 us | 210.9 us after PD's release, 20.9 us after IREF passes 95%, at every corner and combination run |
 | Autozero period | 256 cycles (1 ms) |
 | Window (SAMPLE high) | 2 cycles (7.8 us) |
 | EMIT low | 4 cycles, from one cycle before SAMPLE rises |
-| READY falls after bgood falls | 2 to 3 cycles (BIASLOSS_TIMES in the `biasloss` bench) |
+| READY falls after bgood falls | 2 to 3 cycles (9.0 to 9.2 us in the `biasloss` bench) |
 
 A reference that rises more slowly than 0.26% of its final value per
 microsecond, that is one that takes longer than about 380 us to reach full
@@ -103,10 +103,10 @@ pessimistic.
 ![Wake and the first hold](wake.png)
 
 The plot shows the `frontend` bench at tt with the extracted core: PD falls at
-7.8 us, bgood rises 0.92 us later, the forced window ends at 24.4 us and READY
-rises at 28.3 us. The lower panel is the whole first hold, with the 0.2 uA
+7.8 us, bgood rises 2.63 us later, the forced window ends at 26.1 us and READY
+rises at 30.0 us. The lower panel is the whole first hold, with the 0.2 uA
 tone at 4 kHz on 20 uA of ambient light. The record is that of the
-extracted run of the results table below (commit 336f580), drawn by
+extracted run of the results table below (commit 305e756), drawn by
 `doc/plots/wake.py`.
 
 ## Results
@@ -116,80 +116,89 @@ project's own, with its limit. Each cell gives the figure with every block as
 a schematic, then the figure with pf_mem drawn and extracted (C only) and the
 other blocks as schematics, which is what CI signs off. The logic rows have a
 single figure. The extracted figures come from `signoff sim
-signoff/photofront.toml tia memloop memhold settle powerdown frontend
-latebias biasloss pattern inject noise u3sweep bias clamp model supply
-sequencer flow -j 3` on commit 576c952, except the rows of tia, memhold,
-noise and model, which come from `signoff sim signoff/photofront.toml tia
-memhold noise model supply_ac --corner tt,ss,ff` on commit a420f67, where the
-hold benches switch their servo off for the op and the model bench's block
-run seeds U3's inner nets (on 576c952 that block run fell on a false
-operating point at ss). The schematic figures come from the same benches with
-`--schematic` on commit 5b9eafb, whose netlists equal those of a420f67, with the
-servo still on in the hold benches' op (their transimpedance reads 0.4% low
-there). The table was made by `doc/plots/results_table.py` from those runs'
-`spec/values.csv`. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and
-cap high) and ff (1.98 V, 85 C, res and cap low).
+signoff/photofront.toml tia memloop memhold settle powerdown frontend supply
+latebias biasloss pattern inject noise u3sweep model wake bias clamp bset
+sampled supply_ac -j 5` on commit 305e756 (with 20 mismatch seeds for the
+bset row, which CI runs with 10), the logic rows from `signoff sim
+signoff/photofront.toml sequencer` and `flow` on the same sources, and the
+schematic figures from the same benches with `--schematic --samples 0` on the
+same commit, so the mismatch rows have no schematic figure. The table was made by
+`doc/plots/results_table.py` from those runs' `spec/values.csv`. Corners are
+tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C,
+res and cap low).
 
 | Row | Figure | Limit | Unit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| tone_typical | `frontend.tone_mv` | 14 to 26 | mV | 19.76 / 19.76 |  |  |
-| tone | `frontend.tone_mv` | 14 to 26 | mV | 19.76 / 19.76 | 24.25 / 24.25 | 16.11 / 16.06 |
-| residual | `frontend.residual_mv` | at most 25 | mV | 4.44 / 4.447 | 1.566 / 1.545 | 10.02 / 10.16 |
-| transimpedance | `tia.zt_kohm` | 70 to 130 | kOhm | 98.47 / 98.89 | 121.1 / 121.8 | 79.98 / 80.24 |
-| pm_tia | `tia.pm_deg` | at least 55 | deg | 68.26 / 68.26 | 69.35 / 69.35 | 69.27 / 69.26 |
-| pm_memory | `memloop.pm_deg` | at least 50 | deg | 76.39 / 73.32 | 72.72 / 69.02 | 77.14 / 75.26 |
-| pm_hold | `memhold.pm_deg` | at least 50 | deg | 66.85 / 59.25 | 69.19 / 61.46 | 65.63 / 58.79 |
-| settling | `settle.settle_us` | at most 4 | us |  | 2.356 / 2.352 |  |
-| wake | `frontend.ready_us` | at most 25 | us | 21.43 / 21.44 | 21.41 / 21.42 | 21.59 / 21.6 |
-| active_current | `frontend.iactive_ua` | at most 250 | uA | 174.2 / 174.2 |  |  |
-| powerdown_current | `powerdown.ipd_ua` | at most 1 | uA | 0.003003 / 0.00338 | 0.0001438 / 0.0004354 | 0.5187 / 0.5193 |
-| mismatch_yield | `inject.pass` | at least 0.95 |  |  | 1 / 1 (mean of 20 samples) |  |
-| noise | `noise.in_pa` | at most 5, stretch | pA/rtHz | 11.14 / 11.23 | 9.77 / 9.71 | 16.26 / 16.29 |
-| model_agreement | `model.zt_error_pct` | at most 5 | % | 0.4249 / 0.0009285 | 0.5505 / 0.0007641 | 0.3487 / 0.01465 |
+| tone_typical | `frontend.tone_mv` | 14 to 26 | mV | 19.74 / 19.74 |  |  |
+| tone | `frontend.tone_mv` | 14 to 26 | mV | 19.74 / 19.74 | 24.25 / 24.25 | 16.11 / 16.06 |
+| residual | `frontend.residual_mv` | at most 25 | mV | 4.389 / 4.398 | 1.441 / 1.417 | 9.89 / 10.03 |
+| transimpedance | `tia.zt_kohm` | 70 to 130 | kOhm | 98.9 / 98.9 | 121.8 / 121.8 | 80.27 / 80.27 |
+| pm_tia | `tia.pm_deg` | at least 55 | deg | 68.23 / 68.23 | 69.34 / 69.34 | 69.11 / 69.1 |
+| pm_memory | `memloop.pm_deg` | at least 50 | deg | 75.53 / 72.39 | 72.46 / 68.77 | 77.26 / 75.36 |
+| pm_hold | `memhold.pm_deg` | at least 50 | deg | 66.84 / 59.25 | 69.19 / 61.49 | 65.5 / 58.64 |
+| settling | `settle.settle_us` | at most 4 | us |  | 2.338 / 2.347 |  |
+| wake | `frontend.ready_us` | at most 25 | us | 22.21 / 22.2 | 22.22 / 22.22 | 22.1 / 22.1 |
+| active_current | `frontend.iactive_ua` | at most 250 | uA | 183.8 / 183.8 |  |  |
+| powerdown_current | `powerdown.ipd_ua` | at most 1 | uA | 0.002788 / 0.003165 | 0.0002133 / 0.0005048 | 0.4695 / 0.4701 |
+| mismatch_yield | `inject.pass` | at least 0.95 |  |  | 1 (mean of 20 samples) |  |
+| noise | `noise.in_pa` | at most 5, stretch | pA/rtHz | 11.67 / 11.62 | 11.4 / 11.37 | 15.86 / 15.71 |
+| model_agreement | `model.zt_error_pct` | at most 5 | % | 0.0006961 / 0.0004435 | 0.0007961 / 0.0008176 | 0.01368 / 0.01357 |
 | sequencer_bench | `sequencer.failures` | at most 0 |  | 0 |  |  |
 | sequencer_reset | `sequencer.unknown_outputs` | at most 0 |  | 0 |  |  |
-| sequencer_setup_slack | `flow.setup_slack_ns` | at least 0 | ns | 4.204 |  |  |
-| sequencer_hold_slack | `flow.hold_slack_ns` | at least 0 | ns | 0.1608 |  |  |
+| sequencer_setup_slack | `flow.setup_slack_ns` | at least 0 | ns | 4.15 |  |  |
+| sequencer_hold_slack | `flow.hold_slack_ns` | at least 0 | ns | 0.1603 |  |  |
 | sequencer_route | `flow.violations` | at most 0 |  | 0 |  |  |
-| headroom | `tia.headroom_mv` | at least 50 | mV | 257.2 / 257.2 | 239.6 / 239.4 | 99.02 / 99.03 |
-| transconductor_zero | `u3sweep.u3_a_zero_v` | at least 0.15 | V | 0.4661 / 0.4661 | 0.5085 / 0.5085 | 0.4529 / 0.4532 |
-| transconductor_tails | `u3sweep.u3_tail_margin_mv` | at least 50 | mV | 331.2 / 331.2 | 106.8 / 106.3 | 258 / 258.1 |
-| transconductor_gm | `u3sweep.u3_gm20_us` | at least 75 | uS | 91.49 / 91.45 | 105.7 / 105.7 | 78.84 / 78.85 |
-| transconductor_range | `u3sweep.is_max_ua` | at least 27.5 | uA | 35.46 / 35.46 | 33.22 / 33.2 | 36.56 / 36.57 |
-| settling_after_hold_step | `settle.settle_hold_step_us` | at most 4 | us | 2.079 / 2.091 | 2.073 / 2.107 | 2.825 / 2.815 |
-| pattern | `pattern.pattern_residual_mv` | at most 25 | mV | 4.31 / 4.249 | 1.101 / 1.126 | 11 / 10.79 |
-| photodiode_overload | `settle.p_overload_mv` | at most 300 | mV | 164.4 / 164.4 | 223.1 / 223.1 | 165 / 165 |
-| droop | `frontend.droop_mv` | at most 5 | mV | 0.1133 / 0.1026 | 2.402 / 2.327 | 1.618 / 0.9501 |
-| late_bias_residual | `latebias.residual_mv` | at most 25 | mV | 4.448 / 4.447 | 1.565 / 1.546 | 10.01 / 10.15 |
-| late_bias_window | `latebias.ready_after_bias_us` | at least 11.7 | us | 16.69 / 16.7 | 16.72 / 16.7 | 16.53 / 16.51 |
-| bias_loss_ready | `biasloss.ready_drop_us` | at most 12 | us | 9.658 / 9.641 | 9.59 / 9.583 | 9.799 / 9.81 |
-| bias_loss_rewake | `biasloss.rewake_us` | at most 25 | us | 19.44 / 19.43 | 15.64 / 15.64 | 19.21 / 19.21 |
-| bias_loss_residual | `biasloss.rewake_residual_mv` | at most 25 | mV | 4.364 / 4.385 | 0.7478 / 0.694 | 10.04 / 10.19 |
-| bias_loss_node_low | `biasloss.p_min_v` | at least -0.3 | V | -0.009135 / -0.009927 | -0.009182 / -0.009898 | -0.01193 / -0.01329 |
-| bias_loss_node_high | `biasloss.p_max_v` | at most 1.92 | V | 0.5553 / 0.5589 | 0.587 / 0.593 | 0.5235 / 0.5267 |
-| photodiode_node_low | `frontend.p_min_v` | at least -0.3 | V | -0.00381 / -0.003813 | -0.003802 / -0.003807 | -0.003837 / -0.00384 |
-| photodiode_node_high | `frontend.p_max_v` | at most 1.92 | V | 0.5548 / 0.5584 | 0.5857 / 0.5924 | 0.5238 / 0.5262 |
-| supply_ripple | `supply.ripple_na` | at most 10 | nA | 11.68 / 11.63 | 15.94 / 15.71 | 12.97 / 13.2 |
-| pm_memory_30pf | `memloop.pm_deg` | at least 50 | deg | 67.74 / 64.94 (pd_cap=30p pd_shunt=10meg) | 67.5 / 63.69 (pd_cap=30p pd_shunt=10meg) | 67.61 / 65.74 (pd_cap=30p pd_shunt=10meg) |
-| pm_tia_30pf | `tia.pm_deg` | at least 55 | deg | 68.26 / 68.26 (pd_cap=30p pd_shunt=10meg) | 69.35 / 69.35 (pd_cap=30p pd_shunt=10meg) | 69.27 / 69.26 (pd_cap=30p pd_shunt=10meg) |
-| bias_good_trip | `bias.trip_mirror_pct` | 70 to 95 | % | 80.69 / 80.69 | 75.07 / 75.07 | 91.26 / 91.26 |
-| bias_good_margin | `bias.trip_mirror_pct` | at most 95 | % | 83.17 / 83.17 (temp=-40)<br>79.2 / 79.2 (temp=85) | 75.07 / 75.07 (temp=-40)<br>71.12 / 71.12 (temp=85) | 94.75 / 94.75 (temp=-40)<br>91.26 / 91.26 (temp=85) |
-| clamp_leakage | `clamp.clamp_leak_na` | at most 2 | nA | 0.002293 / 0.002293 | 2.081e-06 / 2.081e-06 | 0.1392 / 0.1392 |
-| model_transimpedance | `model.zt_kohm` | 70 to 130 | kOhm | 98.45 / 98.87 | 121.6 / 122.2 | 79.66 / 79.92 |
+| headroom | `tia.headroom_mv` | at least 50 | mV | 264.8 / 264.8 | 239.6 / 239.4 | 104.3 / 104.3 |
+| transconductor_zero | `u3sweep.u3_a_zero_v` | at least 0.15 | V | 0.4751 / 0.4751 | 0.5214 / 0.5214 | 0.4566 / 0.4569 |
+| transconductor_tails | `u3sweep.u3_tail_margin_mv` | at least 50 | mV | 340.4 / 340.4 | 106.9 / 106.4 | 264.5 / 264.6 |
+| transconductor_gm | `u3sweep.u3_gm20_us` | at least 75 | uS | 93.07 / 93.03 | 105.7 / 105.6 | 78.99 / 78.99 |
+| transconductor_range | `u3sweep.is_max_ua` | at least 27.5 | uA | 35.46 / 35.46 | 33.2 / 33.18 | 36.56 / 36.57 |
+| settling_after_hold_step | `settle.settle_hold_step_us` | at most 4 | us | 2.033 / 2.043 | 2.077 / 1.889 | 2.767 / 2.762 |
+| pattern | `pattern.pattern_residual_mv` | at most 25 | mV | 4.248 / 4.197 | 0.9767 / 0.9957 | 10.86 / 10.65 |
+| photodiode_overload | `settle.p_overload_mv` | at most 300 | mV | 159.5 / 159.5 | 220.4 / 220.4 | 161.6 / 161.6 |
+| droop | `frontend.droop_mv` | at most 5 | mV | 0.348 / 0.3298 | 2.41 / 2.335 | 1.589 / 0.9253 |
+| late_bias_residual | `latebias.residual_mv` | at most 25 | mV | 4.392 / 4.4 | 1.441 / 1.418 | 9.871 / 10.02 |
+| late_bias_window | `latebias.ready_after_bias_us` | at least 11.7 | us | 15.94 / 15.95 | 15.93 / 15.93 | 16.05 / 16.06 |
+| bias_loss_ready | `biasloss.ready_drop_us` | at most 12 | us | 9.135 / 9.133 | 9.022 / 9.02 | 9.215 / 9.219 |
+| bias_loss_rewake | `biasloss.rewake_us` | at most 25 | us | 18.99 / 18.99 | 19.09 / 19.09 | 18.86 / 18.86 |
+| bias_loss_residual | `biasloss.rewake_residual_mv` | at most 25 | mV | 4.08 / 4.111 | 0.8806 / 0.8324 | 9.911 / 10.07 |
+| bias_loss_node_low | `biasloss.p_min_v` | at least -0.3 | V | -0.009033 / -0.009823 | -0.00918 / -0.009881 | -0.01186 / -0.01318 |
+| bias_loss_node_high | `biasloss.p_max_v` | at most 1.92 | V | 0.6091 / 0.6116 | 0.6558 / 0.6571 | 0.5441 / 0.5466 |
+| photodiode_node_low | `frontend.p_min_v` | at least -0.3 | V | -0.00381 / -0.003813 | -0.003802 / -0.004162 | -0.003837 / -0.00384 |
+| photodiode_node_high | `frontend.p_max_v` | at most 1.92 | V | 0.6092 / 0.6116 | 0.6559 / 0.657 | 0.5438 / 0.5469 |
+| supply_ripple | `supply.ripple_na` | at most 10 | nA | 11.31 / 11.24 | 16.2 / 15.97 | 13.03 / 13.26 |
+| pm_memory_30pf | `memloop.pm_deg` | at least 50 | deg | 67.03 / 64.17 (pd_cap=30p pd_shunt=10meg) | 65.6 / 61.82 (pd_cap=30p pd_shunt=10meg) | 67.73 / 65.84 (pd_cap=30p pd_shunt=10meg) |
+| pm_tia_30pf | `tia.pm_deg` | at least 55 | deg | 68.23 / 68.23 (pd_cap=30p pd_shunt=10meg) | 69.34 / 69.34 (pd_cap=30p pd_shunt=10meg) | 69.11 / 69.1 (pd_cap=30p pd_shunt=10meg) |
+| wake_low_iref | `frontend.ready_us` | at most 25 | us | 22.34 / 22.33 (iref_amp=9.5u) | 22.34 / 22.35 (iref_amp=9.5u) | 22.29 / 22.29 (iref_amp=9.5u) |
+| wake_low_iref_residual | `frontend.residual_mv` | at most 25 | mV | 4.649 / 4.645 (iref_amp=9.5u) | 1.682 / 1.669 (iref_amp=9.5u) | 10.28 / 10.4 (iref_amp=9.5u) |
+| slow_reference_residual | `wake.residual_mv` | at most 25 | mV | 4.389 / 4.397 (iref_ramp=200u) | 1.442 / 1.417 (iref_ramp=200u) | 9.908 / 10.06 (iref_ramp=200u) |
+| slow_reference_ready | `wake.ready_after_iref95_us` | 0 to 25 | us | 20.92 / 20.92 (iref_ramp=200u) | 20.92 / 20.92 (iref_ramp=200u) | 20.92 / 20.92 (iref_ramp=200u) |
+| bias_good_steady | `wake.bgood_falls_steady` | at most 0 |  | 0 / 0 (iref_ramp=1u)<br>0 / 0 (iref_ramp=200u) | 0 / 0 (iref_ramp=1u)<br>0 / 0 (iref_ramp=200u) | 0 / 0 (iref_ramp=1u)<br>0 / 0 (iref_ramp=200u) |
+| bias_good_trip | `bias.trip_mirror_pct` | 70 to 95 | % | 74.97 / 74.97 | 72.72 / 72.73 | 79.1 / 79.1 |
+| bias_good_margin | `bias.trip_mirror_pct` | at most 95 | % | 79.4 / 79.4 (temp=-40)<br>71.22 / 71.22 (temp=85) | 72.72 / 72.73 (temp=-40)<br>64.88 / 64.88 (temp=85) | 87.6 / 87.6 (temp=-40)<br>79.1 / 79.1 (temp=85) |
+| clamp_leakage | `clamp.clamp_leak_na` | at most 2 | nA | 0.002183 / 0.002183 | 1.904e-06 / 1.904e-06 | 0.1358 / 0.1358 |
+| model_transimpedance | `model.zt_kohm` | 70 to 130 | kOhm | 98.87 / 98.87 | 122.2 / 122.2 | 79.95 / 79.95 |
+| bias_settled_edge | `bset.clear_edges` | at most 3 |  | 3 / 3 | 3 / 3 | 3 / 3 |
+| bias_settled_edge_steady | `bset.edge_steady` | at least 1 |  | 1 / 1 | 1 / 1 | 1 / 1 |
+| bias_settled_ramp_held | `bset.ramp_held` | at least 1 |  | 1 / 1 | 1 / 1 | 1 / 1 |
+| bias_settled_ramp_early | `bset.ramp_clear_first_us` | at least 0 | us | 2.314 / 2.314 | 2.314 / 2.314 | 2.314 / 2.314 |
+| bias_settled_ramp_late | `bset.ramp_clear_last_us` | at most 7.1 | us | 5.243 / 5.243 | 5.243 / 5.243 | 5.243 / 5.243 |
+| bias_settled_margin | `bset.settled_margin_mv` | at least 2 | mV |  | 6.889 (sample 1)<br>7.403 (sample 10)<br>6.606 (sample 11)<br>7.843 (sample 12)<br>6.68 (sample 13)<br>7.38 (sample 14)<br>7.236 (sample 15)<br>7.253 (sample 16)<br>6.263 (sample 17)<br>6.035 (sample 18)<br>6.98 (sample 19)<br>7.059 (sample 2)<br>7.657 (sample 20)<br>6.657 (sample 3)<br>6.501 (sample 4)<br>6.608 (sample 5)<br>8.014 (sample 6)<br>7.741 (sample 7)<br>6.3 (sample 8)<br>7.901 (sample 9) | 5.825 (sample 1)<br>6.375 (sample 10)<br>5.551 (sample 11)<br>6.737 (sample 12)<br>5.745 (sample 13)<br>6.268 (sample 14)<br>6.186 (sample 15)<br>6.228 (sample 16)<br>5.284 (sample 17)<br>5.1 (sample 18)<br>5.883 (sample 19)<br>6.065 (sample 2)<br>6.591 (sample 20)<br>5.728 (sample 3)<br>5.41 (sample 4)<br>5.617 (sample 5)<br>6.88 (sample 6)<br>6.505 (sample 7)<br>5.116 (sample 8)<br>6.763 (sample 9) |
 
 Every row is met except the noise stretch row, which gates nothing, and
-`supply_ripple`, which is open in `signoff/pending`. The residual at ff rose
-from 3.4 to 10.2 mV with the hold switches T3 and T4, whose charge lands on
-the 1 pF hold capacitors uncorrected. The settling and mismatch rows are the specification's rows 1, 4 and 7,
-which it sets on the extracted core. The transimpedance and tone carry the
-kit's tempco of res_xhigh_po, which ngspice drops: each bench scales the
-share of OUT across R_f by the kit's R_f over the simulated one. ngspice has
-no periodic noise analysis, so the noise figure is an estimate from `.noise`
-in hold and leaves out the sampled kT/C noise.
+`supply_ripple`, which is open in `signoff/pending`. The settling and mismatch
+rows are the specification's rows 1, 4 and 7, which it sets on the extracted
+core. The transimpedance and tone carry the kit's tempco of res_xhigh_po,
+which ngspice drops: each bench scales the share of OUT across R_f by the
+kit's R_f over the simulated one. ngspice has no periodic noise analysis, so
+the noise figure is an estimate from `.noise` in hold and leaves out the
+sampled noise of the hold capacitors, which is given below. The rows on the
+bias-settled flag (`bset`) and on the slow reference (`wake` with a 200 us
+ramp) judge the flag's timing in clock edges after IREF stops rising.
 
 `signoff run signoff/pf_mem.toml` signs off the drawn core alone: DRC in
-KLayout and Magic, LVS, and 2.2 us of settling at ss on its extracted
-netlist.
+KLayout and Magic, LVS, and 2.35 us of settling at ss on its extracted
+netlist (`signoff run signoff/pf_mem.toml` on commit f4f1440).
 
 ## The model against the transistors
 
@@ -197,7 +206,8 @@ The real-number model (`model/photofront.sv`, described in `model/README.md`)
 holds pf_seq itself and runs in Icarus. The `model` bench takes its
 parameters from two block runs at the corner (the TIA's transimpedance and
 pole from an `.ac` in hold, the memory's time constant, held-current error,
-offset, droop and bgood trip from a transient), runs the model with the gated
+offset, droop and bgood trip from a transient, and the bias-settled flag's
+threshold from a third), runs the model with the gated
 tone, and compares its in-band transimpedance with a 1.1 ms transient of the
 whole analog top whose PD, SAMPLE and EMIT come from bench sources. The same
 code (`model/measure.py`) fits the tone on both records over the whole tone
@@ -205,16 +215,17 @@ periods of the first hold.
 
 | Corner | Model Zt | Transistor Zt | Error | Model phase | Transistor phase |
 |---|---|---|---|---|---|
-| tt | 98.87 kOhm | 98.87 kOhm | 0.0009% | -0.38 deg | -0.52 deg |
-| ss | 122.23 kOhm | 122.23 kOhm | 0.0008% | -0.46 deg | -0.61 deg |
-| ff | 79.92 kOhm | 79.93 kOhm | 0.015% | -0.32 deg | -0.45 deg |
+| tt | 98.88 kOhm | 98.88 kOhm | 0.00044% | -0.38 deg | -0.52 deg |
+| ss | 122.23 kOhm | 122.23 kOhm | 0.00082% | -0.46 deg | -0.61 deg |
+| ff | 79.95 kOhm | 79.96 kOhm | 0.014% | -0.32 deg | -0.45 deg |
 
 These are the extracted runs of the results table. The model uses a single
 pole for the TIA, placed 3 dB under the 4 kHz value of the `.ac` run, and
 matches the magnitude at 4 kHz by construction of its Zt parameter. The
 comparison therefore tests the model's sampling, hold and gating and the
 transistors' large-signal transient against the small-signal figure, not the
-pole. The model's phase lags 0.13 deg less than the transistors'.
+pole. The model's phase lags 0.13 to 0.15 deg less than the transistors'. The
+model's bgood has no hysteresis.
 
 ![Transimpedance over corners](transimpedance_corners.png)
 
@@ -260,11 +271,14 @@ U3's pair), and no met5 lies over a MIM plate. The extracted wiring puts
 
 ![pf_mem layout](pf_mem_layout.png)
 
-pf_seq is 63 sky130hd cells (13 flops) on a 48 x 48 um die, placed and routed
-by the stock OpenROAD flow (`flow/run.sh`, see `flow/README.md`). At the slow
-(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5%
-derate, the worst setup slack is 4.20 ns and the worst hold slack 0.16 ns,
-with no routing or antenna violation.
+pf_seq is 61 sky130hd cells after synthesis (15 flops) on a 48 x 48 um die,
+placed and routed by the stock OpenROAD flow (`flow/run.sh`, see
+`flow/README.md`). At the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) Liberty corners with a 5% derate, the worst setup slack is 4.15 ns and
+the worst hold slack 0.16 ns, with no routing or antenna violation
+(`signoff sim signoff/photofront.toml flow`, on the sources of commit
+434c1b8). The picture is drawn by `flow/layout_png.py` from that run's
+routed GDS.
 
 ![pf_seq layout](pf_seq_layout.png)
 
@@ -283,10 +297,12 @@ of U3's tail reference still dominates at 4 kHz.
 
 | Corner | Density at 4 kHz (pA/rtHz) | In 10 Hz at 4 kHz (pA rms) |
 |---|---|---|
-NOISE_ROWS
+| tt | 11.6 | 36.7 |
+| ss | 11.4 | 35.9 |
+| ff | 15.7 | 49.7 |
 
 These figures come from `signoff sim signoff/photofront.toml noise --corner
-tt,ss,ff` on commit RUN_COMMIT with pf_mem extracted. The bench's pins on the
+tt,ss,ff` on commit 305e756 with pf_mem extracted. The bench's pins on the
 hold nodes reach them through 100 MH, so they load C_H by under 0.1% at 4 kHz.
 The stretch row asks for 5 pA/rtHz and is not met.
 
@@ -297,7 +313,9 @@ open, and U3 holds it as a step of held current for the whole period. The
 
 | Corner | On held - heldb (uV rms) | Held current per window (nA rms) | At OUT (mV rms) | Density over 10 Hz at 4 kHz (pA/rtHz) | Density at 4.5 kHz (pA/rtHz) |
 |---|---|---|---|---|---|
-SAMPLED_ROWS
+| tt | 514 | 47.8 | 4.73 | 1.56 | 151 |
+| ss | 370 | 39.1 | 4.76 | 1.27 | 124 |
+| ff | 534 | 42.2 | 3.39 | 1.38 | 134 |
 
 Most of it is U1's noise between 1 and 10 MHz, around the memory loop's
 crossover. The held sequence has the density 2 sigma^2 Ts sinc^2(f Ts) with
@@ -317,13 +335,13 @@ is not met at every corner (see `signoff/pending`).
 
 ## Known limits
 
-- The input noise at 4 kHz is NOISE_RANGE pA/rtHz against the stretch goal
+- The input noise at 4 kHz is 11.4 to 15.7 pA/rtHz against the stretch goal
   of 5 pA/rtHz. U3's tail reference (XMGM and XMREF in pf_bias) gives most
   of it, because the pair's imbalance at 20 uA of held current carries the
   tail's noise into the held current.
 - Each window freezes 39 to 48 nA rms of held current (see Noise and supply
   rejection), which the `.noise` estimate excludes.
-- 10 mV of 4 kHz on vdd puts SUPPLY_RANGE nA on the input, against the 10 nA
+- 10 mV of 4 kHz on vdd puts 11.2 to 16.0 nA on the input, against the 10 nA
   of `supply_ripple`. U3's tail current follows vdd through its output
   conductance.
 - At the crossings of the ranges (`doc/crossings.rst`): bgood trips at 63.9

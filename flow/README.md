@@ -1,6 +1,6 @@
 # pf_seq on sky130hd
 
-The sequencer (`rtl/pf_seq.sv`) is synthesised, placed and routed on sky130hd by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME`. After routing we time the final database at the slow and the fast corner with a 5% derate and count the routing and antenna violations. The design has 63 standard cells (13 flops) on a die of 48 x 48 um.
+The sequencer (`rtl/pf_seq.sv`) is synthesised, placed and routed on sky130hd by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME`. After routing we time the final database at the slow and the fast corner with a 5% derate and count the routing and antenna violations. The design has 61 standard cells after synthesis (15 flops) on a die of 48 x 48 um.
 
 ## Running the flow
 
