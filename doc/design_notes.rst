@@ -731,7 +731,15 @@ combination wakes with IREF at 10 and at 9.5 uA, with a single rise of bgood,
 in at most 23.0 us (``signoff sim benches/crossings/combinations.toml bias``
 and ``frontend --at iref_amp=9.5u`` at each combination). The detector now
 rises 1.3 to 2 us after the end of IREF's 1 us edge, so the wake at tt grew
-from 21.4 to 22.2 us. It draws 2.1 to 3.4 uA more than before.
+from 21.4 to 22.2 us. It draws 2.1 to 3.4 uA more than before. On the 200 us
+ramp bgood still rose twice and fell once at four of the combinations with
+low passives at -40 C (tt and ff, both supplies): a glitch of about 0.1 us
+right at the first rise (at tt, 1.8 V: rise at 188.41 us, fall at 188.50 us,
+rise again at 188.57 us, IREF at 9.03 uA and still rising). Its cause, the
+clamps' kick or the detector's own slow crossing, has not been analysed. It
+never fell once IREF was steady (row ``bias_good_steady``), and the forced
+window, held by the bias-settled flag until the ramp's end, hides the extra
+edge from the first hold.
 
 Failures met on the way:
 
