@@ -409,6 +409,12 @@ had no part in it. R44 belongs to the later noise work on U3's tail.
        VREF.
      - ``bias`` (rising and falling trips), row ``bias_good_steady`` on the
        ``wake`` bench with both ramps.
+   * - R46
+     - the datasheet named no IREF edge for the wake, no least load on OUT,
+       no PD level at power-up.
+     - documents mislead
+     - the datasheet and README state them.
+     - the conditions of ``frontend``, ``wake``, ``tia`` and the reset test.
 
 Smaller points: the datasheet's wake timing, trips and wake plot were remade
 from the present design; ``bsim4v5.out`` left the tree and is ignored; the

@@ -91,8 +91,8 @@ pf_mem drawn and extracted, from the runs that the datasheet names:
 | memory loop phase margin, sampling (deg) | at least 50 | 72.4 | 68.8 | 75.4 |
 | memory loop phase margin, 30 pF photodiode (deg) | at least 50 | 64.2 | 61.8 | 65.8 |
 | settling to 1/1000, both directions (us) | at most 4, ss | | 2.35 | |
-| wake to READY, worst clock phase (us) | at most 25 | 22.2 | 22.2 | 22.1 |
-| wake with IREF at 9.5 uA (us) | at most 25 | 22.3 | 22.3 | 22.3 |
+| wake to READY, worst clock phase, IREF with a 1 us edge (us) | at most 25 | 22.2 | 22.2 | 22.1 |
+| wake with IREF at 9.5 uA with a 1 us edge (us) | at most 25 | 22.3 | 22.3 | 22.3 |
 | first hold after a 200 us IREF ramp (mV) | at most 25 | 4.40 | 1.42 | 10.1 |
 | active current (uA) | at most 250, tt | 183.8 | | |
 | power-down current (uA) | at most 1 | 0.003 | 0.0005 | 0.47 |

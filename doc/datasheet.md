@@ -22,7 +22,7 @@ autozero technique" (Arnaud and Silveira, sections 2 and 3).
 |---|---|---|---|
 | vdd, vss | photofront | supply | 1.62 to 1.98 V |
 | iref | photofront | input | reference current, 10 uA into the macro, off in power-down |
-| pd | both | input | power-down, active high, asynchronous |
+| pd | both | input | power-down, active high, asynchronous. It must be high while the supply comes up, because it is pf_seq's only reset |
 | pdiode | photofront | analog | photodiode node P (cathode side, reverse biased at VREF) |
 | out | photofront | output | OUT = VREF + Zt (Iph - Is) in hold |
 | vref | photofront | output | reference level of OUT, about 0.48 V |
@@ -45,9 +45,9 @@ autozero technique" (Arnaud and Silveira, sections 2 and 3).
 | Temperature | -40 to 85 C |
 | Ambient photocurrent | 0 to 20 uA |
 | Photodiode capacitance | up to 30 pF with 10 MOhm or more of shunt resistance (the benches use 20 pF and 100 MOhm, and 30 pF and 10 MOhm for the rows `pm_memory_30pf` and `pm_tia_30pf`) |
-| IREF | 9.5 to 10 uA, source resistance 10 MOhm or more, following PD; a reference that ramps in must rise faster than 0.26% of its final value per microsecond (full scale in under about 380 us) for the first hold to start from the full bias |
+| IREF | 9.5 to 10 uA, source resistance 10 MOhm or more, following PD; a reference that ramps in must rise faster than 0.26% of its final value per microsecond (full scale in under about 380 us) for the first hold to start from the full bias. The 25 us wake needs a 1 us edge. A slower reference delays READY until up to 25 us after IREF passes 95% |
 | Clock | 256 kHz |
-| Load on OUT | 2 pF |
+| Load on OUT | 2 pF, and no less. The load compensates U2, so a lighter one lowers the TIA's phase margin while sampling |
 
 ## Operation and timing
 
@@ -80,9 +80,9 @@ clock edge, and wakes again when the bias returns.
 | bgood after PD's release, IREF with a 1 us edge | 2.63 us (tt), 2.64 us (ss), 2.52 us (ff) |
 | SAMPLE falls after bgood | 3 to 4 clock cycles (11.7 to 15.6 us) |
 | READY rises after bgood | 4 to 5 cycles (15.6 to 19.5 us) |
-| Wake, PD's release to READY, worst clock phase | 22.20 us (tt), 22.22 us (ss), 22.10 us (ff) |
-| Wake with IREF at 9.5 uA, worst clock phase | 22.33 us (tt), 22.35 us (ss), 22.29 us (ff) |
-| Wake at every combination of the ranges, 9.5 and 10 uA | at most 23.0 us (worst phase, `frontend` at each combination) |
+| Wake, PD's release to READY, worst clock phase, IREF with a 1 us edge | 22.20 us (tt), 22.22 us (ss), 22.10 us (ff) |
+| Wake with IREF at 9.5 uA with a 1 us edge, worst clock phase | 22.33 us (tt), 22.35 us (ss), 22.29 us (ff) |
+| Wake at every combination of the ranges, 9.5 and 10 uA, IREF with a 1 us edge | at most 23.0 us (worst phase, `frontend` at each combination) |
 | READY after a linear IREF ramp of 200 us | 210.9 us after PD's release, 20.9 us after IREF passes 95%, at every corner and combination run |
 | Autozero period | 256 cycles (1 ms) |
 | Window (SAMPLE high) | 2 cycles (7.8 us) |
